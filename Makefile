@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all netlists test signoff check function bench crossings clean
+
+all: netlists
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# xschem exits 0 on a broken schematic, so the netlist is checked for its subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: signoff test
+
+function: netlists
+	signoff sim signoff/az_opamp.toml function --corner $(CORNER)
+
+bench: netlists
+	signoff sim signoff/az_opamp.toml $(BENCH) --corner $(CORNER)
+
+# once outside CI; the figures are recorded in doc/design_notes.rst
+crossings: netlists
+	signoff sim crossings/crossings.toml follower open_loop null_loop noise function \
+	  --corner ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high -j 4 --out build/crossings
+
+clean:
+	rm -rf build

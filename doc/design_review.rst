@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding
+below holds a failing case that they worked by hand, the fix taken into the architecture, and the bench or run
+that now covers it. A second set of cases (S1 to S2) came from a later reading of the plan and is handled the
+same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - PMOS primary pairs at a 0.9 V common mode put the pair's source near 2 V at ss, -40 C, so the tail is in
+       triode even at tt.
+     - high
+     - NMOS primary pairs, PMOS folding sources and cascodes, NMOS common-source output stage.
+     - open_loop at ss_cold (row dc_gain); operating points of az_core and az_null at ss_cold in the block
+       benches (design notes).
+   * - R2
+     - A transmission gate at mid-rail has both devices below threshold at ss, 1.7 V, -40 C, so the dummy hold
+       nodes creep and the loop follows the ramp.
+     - high
+     - Hold nodes at vhold (about 0.3 V) with NMOS switches and equal NMOS dummies; S1 sized for weak inversion.
+     - function at every corner prints dummy_drift_mv, V(Cm') - vhold after 50 cycles. The crossings are
+       pending.
+   * - R3
+     - Copying the core's auxiliary wiring into the null amplifier makes the phase-A loop positive, and Cn runs
+       to a rail.
+     - high
+     - Both polarities are stated in the architecture and shown by a DC sweep in the block benches.
+     - null_loop (row null_pm); planted fault null_aux_polarity; convergence (row nulling_overshoot).
+   * - R4
+     - The sampled noise of each hold, 2 K kT/(alpha C f_clk), reaches 50 to 70 nV/rtHz at ff_hot with 10 to
+       20 pF.
+     - high
+     - alpha C of each hold about 300 pF, from the noise line at ff_hot; the estimate counts both phases.
+     - noise at every corner prints the main term, both sampled terms, both noise bandwidths and K.
+   * - R5
+     - Raising alpha for noise puts the auxiliary tail above the rail at ss_cold, and the residual grows past
+       the stretch row with a null gain of 62 dB.
+     - high
+     - alpha capped by the auxiliary headroom line; null gain at least 66 dB over the hold span; the
+       capacitors carry the noise.
+     - correction sweeps and null gain over the span in the block benches (design notes).
+   * - R6
+     - Charge on nout moves between Cn and Cm each phase and leaves 30 to 75 uV after a 10 mV injection.
+     - high
+     - C_nout/Cm at most 1e-3 with S2 and S3 beside the null output; the model carries the ratio.
+     - convergence at every corner (rows nulling_overshoot and, once the model exists, model_agreement).
+   * - R7
+     - 50 uA of load current through 2 Ohm of reference shifts the output by 100 uV input-referred.
+     - medium
+     - vref is a bench node with a stated source resistance (10 Ohm); errors are measured against V(vref).
+     - function prints vref_shift_uv and error_uv.
+   * - R8
+     - Resuming with phase B dumps a railed null output onto Cm, and a late en cuts a runt phase.
+     - medium
+     - en moves at a rising clock edge, and az_clockgen takes en only while both phases are low.
+     - en bench of az_clockgen (design notes). The sequencer and the hold and resume run are pending.
+   * - R9
+     - About 40 long runs at reltol 1e-4 on the extracted core overrun 30 minutes on 8 cores.
+     - medium
+     - At most 2 min a long run, at most 200 CPU-min a CI run, circuit faults aimed at short benches.
+     - the timed ss_cold offset run and the timed CI run in the design notes.
+   * - S1
+     - S1 is in series with the null input in both phases. Allowed 500 kOhm in weak inversion at ss_cold, its
+       thermal noise alone folds to about 80 nV/rtHz, and the noise bench did not include it.
+     - high
+     - S1 is sized for at most 10 kOhm at ss_cold, and the null amplifier's noise is taken with S1 conducting.
+     - noise (S_null with S1 conducting); S1 resistance in the az_switches block bench (design notes).
+   * - S2
+     - With a fixed bias current, gm1 of a pair near weak inversion falls as 1/T, and at 85 C with Cc 5% high
+       the follower drops to about 4 MHz, a crossing that no corner ran.
+     - medium
+     - Bandwidth budget at tt raised so that this crossing keeps 4 MHz.
+     - project rows ugbw_hot_cap_high and phase_margin_hot_cap_high (ss, 1.7 V, 85 C, res and cap high).

@@ -1,0 +1,89 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+
+proc check {name script expected} {
+    global passed failed misses
+    if {[catch {uplevel 1 $script} result]} {
+        set result "error: $result"
+    }
+    if {$result eq $expected} {
+        incr passed
+    } else {
+        incr failed
+        lappend misses "$name: got {$result}, expected {$expected}"
+    }
+}
+
+proc fails {name script} {
+    global passed failed misses
+    if {[catch {uplevel 1 $script} result]} {
+        incr passed
+    } else {
+        incr failed
+        lappend misses "$name: returned {$result} where it must fail"
+    }
+}
+
+proc rounded {value} {
+    return [format %.6g $value]
+}
+
+set cases [file join $here cases]
+
+# cycle file
+check read_four {measure::read_cycles [file join $cases cycles_four.txt] 4} {0.01 0.004 -0.001 0.0005}
+fails read_short {measure::read_cycles [file join $cases cycles_four.txt] 50}
+fails read_garbled {measure::read_cycles [file join $cases cycles_garbled.txt] 3}
+fails read_gap {measure::read_cycles [file join $cases cycles_gap.txt] 2}
+fails read_missing {measure::read_cycles [file join $cases no_such_file.txt] 4}
+
+# overshoot, known answers
+check overshoot_ten {rounded [measure::overshoot_pct {0.01 0.004 -0.001 0.0005} 0.01]} 10
+check overshoot_none {rounded [measure::overshoot_pct {0.01 0.004 0.001 0.0005} 0.01]} 0
+check overshoot_negative_injection {rounded [measure::overshoot_pct {-0.01 -0.004 0.001 -0.0005} -0.01]} 10
+check overshoot_sign {rounded [measure::overshoot_pct {-0.01 -0.004 0.001 -0.0005} 0.01]} 100
+check overshoot_worst_late {rounded [measure::overshoot_pct {0.01 -0.001 -0.002} 0.01]} 20
+check overshoot_worst_early {rounded [measure::overshoot_pct {0.01 -0.002 -0.001} 0.01]} 20
+fails overshoot_zero_injection {measure::overshoot_pct {0.01 0.004} 0}
+fails overshoot_empty {measure::overshoot_pct {} 0.01}
+
+# residual
+check residual_last {measure::residual {0.01 0.004 -0.001 0.0005}} 0.0005
+fails residual_empty {measure::residual {}}
+
+# injected top level
+set injected [deck::injected_top [file join $root spice az_opamp.spice]]
+check injected_core {regexp -line {^xcore \S+ \S+ inp_main inn } $injected} 1
+check injected_source {regexp -line {^vinjection inp_main inp dc \{injection\}$} $injected} 1
+check injected_others_untouched {regexp -line {^xswitches \S+ \S+ inp inn } $injected} 1
+fails injected_two_cores {deck::injected_top [file join $cases top_two_cores.spice]}
+fails injected_missing {deck::injected_top [file join $cases no_such_top.spice]}
+
+# a listed miss is printed and kept, and fails nothing
+set listed {}
+set channel [open [file join $here misses.txt]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^(\S+)\s+\S} $line -> name]} {
+        lappend listed $name
+    }
+}
+close $channel
+
+set unlisted 0
+foreach miss $misses {
+    set name [lindex [split $miss :] 0]
+    if {$name in $listed} {
+        puts "listed miss: $miss"
+    } else {
+        puts "miss: $miss"
+        incr unlisted
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$unlisted > 0}]
