@@ -20,7 +20,8 @@ rload out vref 10k
 op
 ac dec 10 0.1 10
 let gain = db(v(out)/(v(inp) - v(inn)))
-meas ac gain_db find gain at=0.1
+meas ac low_frequency_gain find gain at=0.1
+let gain_db = low_frequency_gain
 echo "gain_db = $&gain_db"
 .endc
 .end

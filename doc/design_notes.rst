@@ -77,3 +77,19 @@ Noise analysis
 Transient of the clock generator
    Trapezoidal integration rang at the clock edges with a 10 ns step. The block benches of az_clockgen use
    Gear integration and a 1 ns step.
+
+Simulator tolerance and CPU time
+--------------------------------
+
+Tolerance
+   The offset bench was run at tt on two fixed-seed mismatch samples at reltol 1e-3, 1e-4 and 1e-5 (schematic,
+   signoff sim, before the null amplifier's noise redesign). Sample 1 gave 3.68, 4.49 and 3.73 uV, sample 2 gave
+   0.58, 1.64 and 1.38 uV. Tightening 1e-4 tenfold moves the offset by at most 0.75 uV, inside the 2 uV of the
+   budget, and tightening 1e-3 tenfold moved it by up to 1.06 uV, too close to it. The configuration uses
+   reltol 1e-4, which costs about 10% more time than 1e-3.
+
+CPU time
+   One 50-cycle offset run takes about 60 s on one thread at reltol 1e-4 at each corner, ss_cold included, with
+   five runs in parallel (schematic; there is no extracted core yet). The whole sign-off of az_opamp.toml,
+   faults included, took 5 min 13 s of wall time and 22.8 CPU-min with -j 5, against the 2 min and 200 CPU-min
+   of the budget.
