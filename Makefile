@@ -4,7 +4,7 @@ CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check function bench crossings clean
+.PHONY: all netlists test signoff check function bench blocks crossings clean
 
 all: netlists
 
@@ -30,6 +30,14 @@ function: netlists
 
 bench: netlists
 	signoff sim signoff/az_opamp.toml $(BENCH) --corner $(CORNER)
+
+# block benches of the leaf cells, outside CI; the figures are recorded in doc/design_notes.rst
+BLOCK_BENCHES := main_stages main_noise correction injection operating supply main_offset bias_levels bias_start \
+  null_gain null_correction null_rate null_switch null_injection null_droop null_phase_a null_offset \
+  gain clock hold null_loop noise
+
+blocks: netlists
+	signoff sim blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 6 --out build/blocks
 
 # once outside CI; the figures are recorded in doc/design_notes.rst
 crossings: netlists

@@ -16,6 +16,13 @@ bkelvin kelvin 0 v=temper+273.15
 * main path in the gain-of-100 channel, both loops held; the bridge's own 5 kOhm is left out
 vsignal inp vref dc 0 ac 1
 xamp vdd vss inp inn out ibias low low az_opamp
+* the hold nodes sit at vhold, where nulling leaves them; in an operating point they would float to the leakage level
+rhold_main xamp.xcore.cm xamp.vhold 1g
+rhold_main_dummy xamp.xcore.cmr xamp.vhold 1g
+rhold_null xamp.cn xamp.vhold 1g
+rhold_null_dummy xamp.cnr xamp.vhold 1g
+* with the clock stopped the enable latch keeps whatever state an operating point gives it, so the bench sets hold
+vlatch xamp.xclock.hold 0 0
 xgain out inn vref vss az_gain
 rload out vref 10k
 cload out vref 10p

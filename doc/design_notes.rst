@@ -34,8 +34,33 @@ Auxiliary ratio
    The auxiliary pair runs in weak inversion, so its width barely moves alpha_m. alpha_m is set by the
    auxiliary tail current instead.
 
+Gain spread of the channel
+   With unit resistors of W=1, L=1.95 the gain of az_gain spread by 1.75% (1 sigma, 10 samples at tt,
+   schematic), which is 87 uV on a 5 mV bridge signal. Units of W=8, L=23.3 (still about 1 kOhm) give 0.13%.
+
 Null path
 ---------
+
+Noise factor of the null amplifier
+   The first null amplifier (pair W=8, L=1 in weak inversion, about 2.8 uA in all) had K = 6.6 by the noise
+   bench's method, and the noise bench gave 99 nV/rtHz at ff_hot with sampled terms of 66 and 69 nV/rtHz
+   (schematic, signoff sim noise). In this kit's models a weak-inversion nfet shows about twice the textbook
+   channel noise, so a pair alone gives K near 2.6, and the flicker of the small pair and the mirror added
+   more. The pair is now large, each fold node has a pfet beside its output cascode with the same gate that
+   takes two thirds of the pair current into a local diode, so gm,null is a third of the pair's while the
+   input noise follows the whole pair, and the mirror is long. K is now 2.3 to 2.5. Cm and Cm' grew from 40
+   to 56 units and Cn and Cn' to 38 units, so that alpha C of each hold is at least 420 pF at ff_hot, and
+   gm,null rose to 30 to 39 uS to keep both loop rates between 51 and 84 krad/s.
+
+Current of stacked sources
+   Stacked vbp units lost about 20% of their current to body effect, and the cascode current left after the
+   pair swung from 0.33 to 0.72 uA over the corners. The null amplifier's folding sources are now mirrored
+   from a replica of its tail.
+
+Summing nodes of the null amplifier
+   Gain fell to 65 dB at ss_cold with nout 100 mV below vhold, because the summing nodes sat at 0.16 V. A wider
+   NMOS cascode and a W=1.2, L=2 diode put them near 0.10 V, and the gain is now at least 74 dB over
+   vhold +- 100 mV.
 
 Null gain with vbnc
    With the shared vbnc on its NMOS cascodes, the null amplifier had only 29 to 50 dB with nout between
@@ -60,15 +85,22 @@ Benches and tools
 -----------------
 
 Operating point of the clock generator
-   An operating point leaves the enable latch of az_clockgen in either state, and with gmin stepping it came
-   out in hold even with clk and en high. The noise and null_loop benches, which need a phase held for .ac
-   and .noise, force the latch's internal node to vdd.
+   az_clockgen takes en only while both phases are low, so with the clock stopped its enable latch keeps
+   whatever state an operating point gives it, and en has no effect. In the first noise bench the main
+   channel, meant to be held with clk and en low, came out of the operating point in phase B at ss, 1.7 V,
+   85 C with res and cap high (make crossings, schematic). The closed phase-B loop added the null
+   amplifier's noise and 10% of peaking near 16 kHz, and the noise read 97 nV/rtHz. The open_loop,
+   follower and noise benches now force the latch's internal node to the state they need (hold, or enable
+   for the benches held in phase A or B); with it forced the same crossing gives 50 nV/rtHz. In use the
+   latch takes en at the first dead time after the clock starts.
 
 Hold nodes in an operating point
    With en low the hold nodes settle in an operating point at about 8 mV, set by junction leakage, not at
    vhold. The convergence command therefore takes vhold from an operating point first and starts every hold
    capacitor there with .ic, so that only the injected 10 mV is nulled. Started from the leakage level, the
-   first phase B swung the output to the negative rail and the overshoot read 89% at tt.
+   first phase B swung the output to the negative rail and the overshoot read 89% at tt. The open_loop,
+   follower and noise benches tie the four hold nodes to vhold through 1 GOhm, which sets their operating
+   point where nulling leaves them and adds under 0.2 nV/rtHz at the input at 10 kHz.
 
 Noise analysis
    .meas does not work on .noise results in ngspice 45, and KLU returns no noise vectors, so the noise bench
@@ -83,13 +115,31 @@ Simulator tolerance and CPU time
 
 Tolerance
    The offset bench was run at tt on two fixed-seed mismatch samples at reltol 1e-3, 1e-4 and 1e-5 (schematic,
-   signoff sim, before the null amplifier's noise redesign). Sample 1 gave 3.68, 4.49 and 3.73 uV, sample 2 gave
-   0.58, 1.64 and 1.38 uV. Tightening 1e-4 tenfold moves the offset by at most 0.75 uV, inside the 2 uV of the
-   budget, and tightening 1e-3 tenfold moved it by up to 1.06 uV, too close to it. The configuration uses
-   reltol 1e-4, which costs about 10% more time than 1e-3.
+   signoff sim, with the first null amplifier). Sample 1 gave 3.68, 4.49 and 3.73 uV, sample 2 gave 0.58, 1.64
+   and 1.38 uV. Tightening 1e-4 tenfold moves the offset by at most 0.75 uV, inside the 2 uV of the budget,
+   while tightening 1e-3 tenfold moved it by up to 1.06 uV, too close to it. The configuration uses reltol
+   1e-4, which costs about 10% more time than 1e-3.
 
 CPU time
-   One 50-cycle offset run takes about 60 s on one thread at reltol 1e-4 at each corner, ss_cold included, with
-   five runs in parallel (schematic; there is no extracted core yet). The whole sign-off of az_opamp.toml,
-   faults included, took 5 min 13 s of wall time and 22.8 CPU-min with -j 5, against the 2 min and 200 CPU-min
-   of the budget.
+   In the .ci/run of the commit that brought the low-noise null amplifier (schematic, reltol 1e-4, 8 cores), one
+   50-cycle offset run at ss_cold took 65 to 71 s on one thread, against the 2 min of the budget; there is no
+   extracted core yet. The whole .ci/run, with the sign-off of az_opamp.toml, its planted fault and the own
+   tests, took 3 min 17 s of wall time and 22.9 CPU-min, against 30 min and 200 CPU-min.
+
+Block benches and crossings
+---------------------------
+
+make blocks runs the block benches of blocks/blocks.toml at tt, ss_cold and ff_hot on the schematics, and every
+row there was met in the run recorded here. The tightest figures were the auxiliary headroom of the main core at
+ss_cold (23 mV above its line), the per-phase decay of the phase-A loop at ss_cold (0.595, line 0.6), alpha_n
+C_n at ff_hot (436 pF, line 420) and the null amplifier's correction range at ss_cold (+-5.65 mV, line 5).
+The main path's raw offset over 10 samples at each corner lay within -0.87 to 0.79 mV, and the null
+amplifier's 3-sigma offset was at most 1.31 mV.
+
+make crossings runs the short whole-amplifier benches once at ss, 1.7 V, -40 C with res and cap low, at ff,
+1.7 V, 85 C with res and cap low, and at ff, 1.9 V, 85 C and ss, 1.7 V, 85 C with res and cap high
+(schematic). In the run recorded here the follower gave 5.91 to 9.30 MHz and 60.4 to 77.6 deg, the open-loop
+gain 106.8 to 119.7 dB, the null loop 89.3 deg or more, the noise estimate 42.3 to 55.8 nV/rtHz (highest at ff,
+1.7 V, 85 C), and the function bench 1.9 to 2.7 uV. The clock generator's own crossings (dead time 74 to
+135 ns) and the main path's were run on the block benches during design. The hold and resume run waits for the
+sequencer.

@@ -20,15 +20,15 @@ same way.
        triode even at tt.
      - high
      - NMOS primary pairs, PMOS folding sources and cascodes, NMOS common-source output stage.
-     - open_loop at ss_cold (row dc_gain); operating points of az_core and az_null at ss_cold in the block
-       benches (design notes).
+     - open_loop at ss_cold (row dc_gain); operating and null_gain at ss_cold in make blocks, which print
+       the headroom of every tail, source and cascode.
    * - R2
      - A transmission gate at mid-rail has both devices below threshold at ss, 1.7 V, -40 C, so the dummy hold
        nodes creep and the loop follows the ramp.
      - high
      - Hold nodes at vhold (about 0.3 V) with NMOS switches and equal NMOS dummies; S1 sized for weak inversion.
-     - function at every corner prints dummy_drift_mv, V(Cm') - vhold after 50 cycles. The crossings are
-       pending.
+     - function at every corner prints dummy_drift_mv, V(Cm') - vhold after 50 cycles, and make crossings
+       runs it at ss, 1.7 V, -40 C with res and cap low.
    * - R3
      - Copying the core's auxiliary wiring into the null amplifier makes the phase-A loop positive, and Cn runs
        to a rail.
@@ -39,7 +39,8 @@ same way.
      - The sampled noise of each hold, 2 K kT/(alpha C f_clk), reaches 50 to 70 nV/rtHz at ff_hot with 10 to
        20 pF.
      - high
-     - alpha C of each hold about 300 pF, from the noise line at ff_hot; the estimate counts both phases.
+     - alpha C of each hold at least 420 pF at ff_hot, from the noise line with the null amplifier's measured
+       noise factor K of 2.3 to 2.5 (the plan assumed 1.5); the estimate counts both phases.
      - noise at every corner prints the main term, both sampled terms, both noise bandwidths and K.
    * - R5
      - Raising alpha for noise puts the auxiliary tail above the rail at ss_cold, and the residual grows past
@@ -47,12 +48,14 @@ same way.
      - high
      - alpha capped by the auxiliary headroom line; null gain at least 66 dB over the hold span; the
        capacitors carry the noise.
-     - correction sweeps and null gain over the span in the block benches (design notes).
+     - correction and null_correction (alpha and range at every corner) and null_gain (at least 66 dB over
+       vhold +- 100 mV) in make blocks.
    * - R6
      - Charge on nout moves between Cn and Cm each phase and leaves 30 to 75 uV after a 10 mV injection.
      - high
      - C_nout/Cm at most 1e-3 with S2 and S3 beside the null output; the model carries the ratio.
-     - convergence at every corner (rows nulling_overshoot and, once the model exists, model_agreement).
+     - convergence at every corner (rows nulling_overshoot and, once the model exists, model_agreement);
+       null_rate in make blocks prints the nout capacitance.
    * - R7
      - 50 uA of load current through 2 Ohm of reference shifts the output by 100 uV input-referred.
      - medium
@@ -62,7 +65,8 @@ same way.
      - Resuming with phase B dumps a railed null output onto Cm, and a late en cuts a runt phase.
      - medium
      - en moves at a rising clock edge, and az_clockgen takes en only while both phases are low.
-     - en bench of az_clockgen (design notes). The sequencer and the hold and resume run are pending.
+     - hold in make blocks drops and raises en mid-phase and at clock edges and counts runts. The sequencer
+       and the hold and resume run are pending.
    * - R9
      - About 40 long runs at reltol 1e-4 on the extracted core overrun 30 minutes on 8 cores.
      - medium
@@ -72,11 +76,13 @@ same way.
      - S1 is in series with the null input in both phases. Allowed 500 kOhm in weak inversion at ss_cold, its
        thermal noise alone folds to about 80 nV/rtHz, and the noise bench did not include it.
      - high
-     - S1 is sized for at most 10 kOhm at ss_cold, and the null amplifier's noise is taken with S1 conducting.
-     - noise (S_null with S1 conducting); S1 resistance in the az_switches block bench (design notes).
+     - S1 is W=36, 5.6 kOhm at ss_cold in weak inversion, and the null amplifier's noise is taken with S1
+       conducting.
+     - noise (S_null with S1 conducting); null_switch in make blocks prints the resistance of S1.
    * - S2
      - With a fixed bias current, gm1 of a pair near weak inversion falls as 1/T, and at 85 C with Cc 5% high
        the follower drops to about 4 MHz, a crossing that no corner ran.
      - medium
      - Bandwidth budget at tt raised so that this crossing keeps 4 MHz.
-     - project rows ugbw_hot_cap_high and phase_margin_hot_cap_high (ss, 1.7 V, 85 C, res and cap high).
+     - project rows ugbw_hot_cap_high and phase_margin_hot_cap_high (ss, 1.7 V, 85 C, res and cap high);
+       make crossings runs the follower at ff and ss, 85 C, with res and cap high.

@@ -65,6 +65,36 @@ check injected_others_untouched {regexp -line {^xswitches \S+ \S+ inp inn } $inj
 fails injected_two_cores {deck::injected_top [file join $cases top_two_cores.spice]}
 fails injected_missing {deck::injected_top [file join $cases no_such_top.spice]}
 
+# pulse and overlap measurement of the clock generator's hold bench, on known waveforms
+proc deck_figures {deck} {
+    global cases
+    set log [exec sh -c "cd [list $cases] && ngspice -b [list $deck] 2>&1"]
+    foreach line [split $log \n] {
+        if {[string match "Error:*" $line] && ![string match "*out of interval*" $line]} {
+            error "ngspice: $line"
+        }
+    }
+    set figures {}
+    foreach {all name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $log] {
+        dict set figures $name [format %.6g $value]
+    }
+    return $figures
+}
+
+proc deck_figure {deck names} {
+    set figures [deck_figures $deck]
+    set values {}
+    foreach name $names {
+        lappend values [dict get $figures $name]
+    }
+    return $values
+}
+
+check pulses_known {deck_figure runt_count.spice {pulse_count runt_count overlap_v}} {5 2 1.8}
+check overlap_rising {deck_figure overlap_rising.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
+check overlap_falling {deck_figure overlap_falling.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
+fails overlap_missing {deck_figure overlap_missing.spice {pulse_count runt_count overlap_v}}
+
 # a listed miss is printed and kept, and fails nothing
 set listed {}
 set channel [open [file join $here misses.txt]]
