@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding
-below holds a failing case that they worked by hand, the fix taken into the architecture, and the bench or run
-that now covers it. A second set of cases (S1 to S2) came from a later reading of the plan and is handled the
-same way.
+Before design the plan was read against the specification alone, working concrete cases through it by hand:
+headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the
+longest run. Each row below holds a failing case found that way, its severity, the fix taken into the
+architecture, and the bench or run that now covers it. Cases S1 and S2 came from a later reading of the plan
+and are handled the same way.
 
 .. list-table::
    :header-rows: 1

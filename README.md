@@ -38,8 +38,8 @@ of five fixed-seed mismatch samples at each corner.
 |---|---|---|---|---|
 | input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 3.3 uV | 2.7 uV | 3.9 uV |
 | channel error with a 5 mV bridge signal | at most 100 uV | 2.2 uV | 1.8 uV | 2.8 uV |
-| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 114.0 dB | 119.4 dB | 106.0 dB |
-| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz | 7.34 MHz | 8.84 MHz | 6.75 MHz |
+| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 114.5 dB | 119.7 dB | 106.8 dB |
+| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz | 7.33 MHz | 8.83 MHz | 6.75 MHz |
 | follower phase margin | at least 55 deg | 69.7 deg | 76.7 deg | 61.7 deg |
 | input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz | 46.3 | 38.9 | 56.4 |
 | supply current, clock running | at most 1.1 mA at tt | 0.391 mA | | |
