@@ -5,31 +5,18 @@ input-referred noise at 10 kHz, estimated from .noise and the noise bandwidths o
 * bandwidths of the phase-A loop charging Cn and of the phase-B loop charging Cm
 .include spice/az_opamp.spice
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vreference vref 0 {vcm}
-ireference ibias 0 10u
-rsource ibias 0 20meg
-vlow low 0 0
+.include benches/held.spice
 bkelvin kelvin 0 v=temper+273.15
 
 * main path in the gain-of-100 channel, both loops held; the bridge's own 5 kOhm is left out
 vsignal inp vref dc 0 ac 1
-xamp vdd vss inp inn out ibias low low az_opamp
-* the hold nodes sit at vhold, where nulling leaves them; in an operating point they would float to the leakage level
-rhold_main xamp.xcore.cm xamp.vhold 1g
-rhold_main_dummy xamp.xcore.cmr xamp.vhold 1g
-rhold_null xamp.cn xamp.vhold 1g
-rhold_null_dummy xamp.cnr xamp.vhold 1g
-* with the clock stopped the enable latch keeps whatever state an operating point gives it, so the bench sets hold
-vlatch xamp.xclock.hold 0 0
 xgain out inn vref vss az_gain
 rload out vref 10k
 cload out vref 10p
 
 * the same channel held in phase B, for the loop that charges Cm
 vsignal_b inp_b vref dc 0
-xamp_b vdd vss inp_b inn_b out_b ibias_b low vdd az_opamp
+xamp_b vdd vss inp_b inn_b out_b ibias_b clk vdd az_opamp
 xgain_b out_b inn_b vref vss az_gain
 rload_b out_b vref 10k
 cload_b out_b vref 10p
