@@ -1,42 +1,45 @@
 Design notes
 ============
 
-Each note gives a failure met during design, its cause and the fix. Figures come from schematic simulations
-(signoff sim, ngspice 45, sky130A), with the bench and corner named.
+Each note gives a failure met during design, its cause and the fix. Every figure comes from a schematic
+simulation (signoff sim, ngspice 45, sky130A). Figures of a first cut come from the block bench named in the
+note, run during design on the cell as it then stood; the benches are kept in benches/blocks/ and run by make
+blocks, and the figures after each fix are those of the make blocks run recorded at the end.
 
 Main path
 ---------
 
 Noise of the main path
-   The first cut gave 75 nV/rtHz at 10 kHz at tt. The 1/f noise of the W=3, L=2 mirror devices dominated,
+   The first cut gave 75 nV/rtHz at 10 kHz at tt (main_noise). The 1/f noise of the W=3, L=2 mirror devices dominated,
    about 47 nV/rtHz each. The mirror devices became W=16, L=8, the pair current rose to 20 uA with a larger
    pair (W=320, L=6), and the folding sources were stacked. The noise bench then gave 24 nV/rtHz for the
-   main path at tt.
+   main path at tt (main_noise; the whole-amplifier noise bench gives 24.1).
 
 Phase margin with stacked folding sources
-   The follower gave 23 deg at tt. The stacked sources, drawn with 8 um fingers, carried no more than the
+   The follower of the block benches gave 23 deg at tt. The stacked sources, drawn with 8 um fingers, carried no more than the
    pair, which left 0.24 uA in the cascodes. Finger widths now equal the bias units (4 um PMOS, 2 um NMOS),
    and the cascodes carry 5.3 to 6.6 uA over the corners.
 
 Nulling resistor
    With Rz near 0.7 kOhm the follower's margin was 56 deg at ff_hot. Rz is now about 1.6 kOhm, which puts the
-   left-half-plane zero near 12 MHz and gives 60 to 77 deg over the corners and crossings.
+   left-half-plane zero near 12 MHz and gives 60 to 77 deg over the corners and crossings (follower, in the
+   CI sign-off run and in make crossings).
 
 Cascode bias at ss_cold
    vbpc left a W=4, L=1 cascode's source only 45 mV above VDSsat at ss_cold. The triode device of the vbpc
-   generator went from L=2 to L=6, which gives 107 mV.
+   generator went from L=2 to L=6, which gives 107 mV (bias_levels).
 
 Ringing of vhold
    The first vhold replica had a feedback loop onto its 7.3 pF decoupling and rang after a 50 fC kick.
-   vhold now comes from the triode drain of the vbnc generator, with no overshoot and 1.7 us of recovery.
+   vhold now comes from the triode drain of the vbnc generator, with no overshoot and 1.7 us of recovery
+   (bias_start).
 
 Auxiliary ratio
    The auxiliary pair runs in weak inversion, so its width barely moves alpha_m. alpha_m is set by the
-   auxiliary tail current instead.
+   auxiliary tail current instead (correction).
 
 Gain spread of the channel
-   With unit resistors of W=1, L=1.95 the gain of az_gain spread by 1.75% (1 sigma, 10 samples at tt,
-   schematic), which is 87 uV on a 5 mV bridge signal. Units of W=8, L=23.3 (still about 1 kOhm) give 0.13%.
+   With unit resistors of W=1, L=1.95 the gain of az_gain spread by 1.75% (gain, 1 sigma of 10 samples at tt), which is 87 uV on a 5 mV bridge signal. Units of W=8, L=23.3 (still about 1 kOhm) give 0.13%.
 
 Null path
 ---------
@@ -44,41 +47,40 @@ Null path
 Noise factor of the null amplifier
    The first null amplifier (pair W=8, L=1 in weak inversion, about 2.8 uA in all) had K = 6.6 by the noise
    bench's method, and the noise bench gave 99 nV/rtHz at ff_hot with sampled terms of 66 and 69 nV/rtHz
-   (schematic, signoff sim noise). In this kit's models a weak-inversion nfet shows about twice the textbook
+   (noise). In this kit's models a weak-inversion nfet shows about twice the textbook
    channel noise, so a pair alone gives K near 2.6, and the flicker of the small pair and the mirror added
-   more. The pair is now large, each fold node has a pfet beside its output cascode with the same gate that
+   more (null_noise_factor, a copy of the noise bench's fixture). The pair is now large, each fold node has a pfet beside its output cascode with the same gate that
    takes two thirds of the pair current into a local diode, so gm,null is a third of the pair's while the
-   input noise follows the whole pair, and the mirror is long. K is now 2.3 to 2.5. Cm and Cm' grew from 40
+   input noise follows the whole pair, and the mirror is long. K is now 2.3 to 2.5 (noise, CI sign-off run). Cm and Cm' grew from 40
    to 56 units and Cn and Cn' to 38 units, so that alpha C of each hold is at least 420 pF at ff_hot, and
    gm,null rose to 30 to 39 uS to keep both loop rates between 51 and 84 krad/s.
 
 Current of stacked sources
    Stacked vbp units lost about 20% of their current to body effect, and the cascode current left after the
-   pair swung from 0.33 to 0.72 uA over the corners. The null amplifier's folding sources are now mirrored
-   from a replica of its tail.
+   pair swung from 0.33 to 0.72 uA over the corners (null_gain). Narrow pfet_01v8 devices at vbp also carry up
+   to 1.9 times their width-scaled current. The null amplifier's folding sources are now mirrored from a
+   replica of its tail instead of stacked.
 
 Summing nodes of the null amplifier
-   Gain fell to 65 dB at ss_cold with nout 100 mV below vhold, because the summing nodes sat at 0.16 V. A wider
+   Gain fell to 65 dB at ss_cold (null_gain) with nout 100 mV below vhold, because the summing nodes sat at 0.16 V. A wider
    NMOS cascode and a W=1.2, L=2 diode put them near 0.10 V, and the gain is now at least 74 dB over
    vhold +- 100 mV.
 
 Null gain with vbnc
-   With the shared vbnc on its NMOS cascodes, the null amplifier had only 29 to 50 dB with nout between
+   With the shared vbnc on its NMOS cascodes, the null amplifier had only 29 to 50 dB (null_gain) with nout between
    0.225 and 0.375 V, because the output cascode was in triode. Its cascodes now take a local gate bias from
    a dense diode that holds the summing nodes near 0.12 V, and the vbnc port of az_null is left unused.
 
-Narrow PMOS sources
-   Narrow pfet_01v8 devices at vbp carry up to 1.9 times their width-scaled current. The null amplifier's
-   current sources are series stacks of unit devices, which track within 4% over the corners.
-
 S1 resistance
-   At W=20, S1 had 14.7 kOhm at ss_cold, where it is in weak inversion at 0.9 V. At W=36 it has 5.6 kOhm.
+   At W=20, S1 had 14.7 kOhm at ss_cold, where it is in weak inversion at 0.9 V. At W=36 it has 5.6 kOhm
+   (null_switch).
 
 Clock generator
 ---------------
 
 Dead time at the crossings
-   With a 22 x 22 um delay capacitor the dead time fell to 60 ns at ss, 1.7 V, -40 C with res and cap low.
+   With a 22 x 22 um delay capacitor the dead time fell to 60 ns at ss, 1.7 V, -40 C with res and cap low
+   (clock, run on that crossing during design).
    A 24 x 24 um capacitor centres the window at 74 to 135 ns over the corners and crossings.
 
 Benches and tools
@@ -95,12 +97,12 @@ Operating point of the clock generator
    latch takes en at the first dead time after the clock starts.
 
 Hold nodes in an operating point
-   With en low the hold nodes settle in an operating point at about 8 mV, set by junction leakage, not at
+   With en low the hold nodes settle in an operating point at about 8 mV (convergence at tt), set by junction leakage, not at
    vhold. The convergence command therefore takes vhold from an operating point first and starts every hold
    capacitor there with .ic, so that only the injected 10 mV is nulled. Started from the leakage level, the
-   first phase B swung the output to the negative rail and the overshoot read 89% at tt. The open_loop,
+   first phase B swung the output to the negative rail and the overshoot read 89% at tt (convergence). The open_loop,
    follower and noise benches tie the four hold nodes to vhold through 1 GOhm, which sets their operating
-   point where nulling leaves them and adds under 0.2 nV/rtHz at the input at 10 kHz.
+   point where nulling leaves them and adds under 0.2 nV/rtHz at the input at 10 kHz by hand calculation (not simulated).
 
 Noise analysis
    .meas does not work on .noise results in ngspice 45, and KLU returns no noise vectors, so the noise bench

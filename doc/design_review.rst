@@ -41,7 +41,7 @@ and are handled the same way.
        20 pF.
      - high
      - alpha C of each hold at least 420 pF at ff_hot, from the noise line with the null amplifier's measured
-       noise factor K of 2.3 to 2.5 (the plan assumed 1.5); the estimate counts both phases.
+       noise factor K of 2.3 to 2.5 (noise bench, CI sign-off run, schematic; the plan assumed 1.5); the estimate counts both phases.
      - noise at every corner prints the main term, both sampled terms, both noise bandwidths and K.
    * - R5
      - Raising alpha for noise puts the auxiliary tail above the rail at ss_cold, and the residual grows past
@@ -54,7 +54,7 @@ and are handled the same way.
    * - R6
      - Charge on nout moves between Cn and Cm each phase and leaves 30 to 75 uV after a 10 mV injection.
      - high
-     - C_nout/Cm at most 1e-3 with S2 and S3 beside the null output; the model carries the ratio.
+     - C_nout/Cm at most 1e-3 with S2 and S3 beside the null output; the model, when built, carries the ratio.
      - convergence at every corner (rows nulling_overshoot and, once the model exists, model_agreement);
        null_rate in make blocks prints the nout capacitance.
    * - R7
@@ -77,7 +77,7 @@ and are handled the same way.
      - S1 is in series with the null input in both phases. Allowed 500 kOhm in weak inversion at ss_cold, its
        thermal noise alone folds to about 80 nV/rtHz, and the noise bench did not include it.
      - high
-     - S1 is W=36, 5.6 kOhm at ss_cold in weak inversion, and the null amplifier's noise is taken with S1
+     - S1 is W=36, 5.6 kOhm at ss_cold in weak inversion (null_switch, make blocks, schematic), and the null amplifier's noise is taken with S1
        conducting.
      - noise (S_null with S1 conducting); null_switch in make blocks prints the resistance of S1.
    * - S2
