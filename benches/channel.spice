@@ -1,4 +1,4 @@
-* channel around the amplifier: supply, reference, bridge, gain of 100, load, bias and clock
+* channel around the amplifier: supply, reference, bridge, gain of 100, load, bias, clock and sequence
 * the including deck sets .param signal, enable_at and settled (0 for power-up, 1 for a bench started from its
 * operating point with the loops held)
 
@@ -24,7 +24,18 @@ rsource ibias 0 20meg
 * clock, 50 kHz, high (phase A) first at 10 us
 vclock clocksource 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
 rclock clocksource clk 1k
+
+* sequence as the sequencer gives it: preset from power-up until a rising edge one period before en
+vpresetsource presetsource 0 pwl(0 {settled*vdd} 5u {vdd} {enable_at-20u} {vdd} {enable_at-20u+1n} 0)
+rpreset presetsource preset 1k
 venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 renable enablesource en 1k
 
-xamp vdd vss inp inn out ibias clk en az_opamp
+* a step of at most 5 ns through 250 ns after every clk edge, where the dead time and both phase edges fall:
+* the corners of this source are breakpoints 12.5 ns apart, and the simulator restarts at a tenth of that after
+* each one and at most doubles its step, so no step in the window exceeds 0.4 x 12.5 ns
+vbreak breaks 0 pwl(0 0 12.5n 0 25n 0 37.5n 0 50n 0 62.5n 0 75n 0 87.5n 0 100n 0 112.5n 0 125n 0 137.5n 0 150n 0
++ 162.5n 0 175n 0 187.5n 0 200n 0 212.5n 0 225n 0 237.5n 0 250n 0 10u 0) r=0 td=10u
+rbreak breaks 0 1meg
+
+xamp vdd vss inp inn out ibias clk en preset az_opamp

@@ -30,7 +30,7 @@ proc write_deck {path circuit control} {
     puts $channel [deck::injected_top [file join $root spice az_opamp.spice]]
     puts $channel ".param signal=0"
     puts $channel ".param injection=$injection"
-    puts $channel ".param enable_at=10.002u"
+    puts $channel ".param enable_at=110.002u"
     puts $channel ".param settled=1"
     puts $channel ".include [file join $root benches channel.spice]"
     puts $channel $circuit
@@ -53,30 +53,13 @@ proc run_deck {path} {
 
 cd $folder
 
-# the hold level, so that every hold capacitor starts at it and only the injection is nulled
-write_deck [file join $folder hold_level.spice] "" {.control
-op
-print v(xamp.vhold)
-.endc
-.end}
-if {![regexp -line {^v\(xamp\.vhold\)\s*=\s*(\S+)\s*$} [run_deck [file join $folder hold_level.spice]] -> hold_level]
-        || ![string is double -strict $hold_level]} {
-    puts stderr "convergence: no hold level in hold_level.log"
-    exit 1
-}
-
-# a failed meas leaves the 1e9 placed before it, which is refused below
-set start_levels {}
-foreach node {xamp.xcore.cm xamp.xcore.cmr xamp.cn xamp.cnr} {
-    lappend start_levels "v($node)=$hold_level"
-}
-write_deck [file join $folder convergence.spice] ".ic [join $start_levels]" {.control
+write_deck [file join $folder convergence.spice] "" {.control
 save v(out) v(vref)
-tran 20n 1010u
+tran 100n 1110.5u
 let error = (v(out) - v(vref))/100
 let k = 1
 while k <= 50
-  let start = 10u + (k - 1)*20u
+  let start = 110u + (k - 1)*20u
   let stop = start + 20u
   let cycle = 1e9
   meas tran cycle avg error from=$&start to=$&stop

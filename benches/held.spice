@@ -7,7 +7,8 @@ ireference ibias 0 10u
 rsource ibias 0 20meg
 vclock clk 0 0
 venable en 0 0
-xamp vdd vss inp inn out ibias clk en az_opamp
+vpreset preset 0 0
+xamp vdd vss inp inn out ibias clk en preset az_opamp
 
 * the hold nodes sit at vhold, where nulling leaves them; in an operating point they would float to the leakage level
 rhold_main xamp.xcore.cm xamp.vhold 1g

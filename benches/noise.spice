@@ -16,7 +16,7 @@ cload out vref 10p
 
 * the same channel held in phase B, for the loop that charges Cm
 vsignal_b inp_b vref dc 0
-xamp_b vdd vss inp_b inn_b out_b ibias_b clk vdd az_opamp
+xamp_b vdd vss inp_b inn_b out_b ibias_b clk vdd 0 az_opamp
 xgain_b out_b inn_b vref vss az_gain
 rload_b out_b vref 10k
 cload_b out_b vref 10p
@@ -32,7 +32,7 @@ ireference_a ibias_a 0 10u
 rsource_a ibias_a 0 20meg
 xclock_a vdd vss vdd vdd p1_a p1b_a p2_a p2b_a az_clockgen
 vlatch_a xclock_a.hold 0 {vdd}
-xswitches_a vdd vss vref vref vhold_a nout_a nip_a cn_a cnr_a p1_a p1b_a p2_a p2b_a az_switches
+xswitches_a vdd vss vref vref vhold_a nout_a nip_a cn_a cnr_a p1_a p1b_a p2_a p2b_a 0 az_switches
 vnull inn_a vref dc 0 ac 1
 xnull_a vdd vss nip_a inn_a cn_a cnr_a vbp_a vbpc_a vbn_a vbnc_a nout_a az_null
 iprobe_a 0 cn_a dc 0 ac 1

@@ -10,7 +10,7 @@ xbias vdd vss ibias vbp vbpc vbn vbnc vhold az_bias
 xclock vdd vss vdd vdd p1 p1b p2 p2b az_clockgen
 * an operating point leaves the clock generator's enable latch in either state, so the bench sets it
 vlatch xclock.hold 0 {vdd}
-xswitches vdd vss vref vref vhold nout nip cn cnr p1 p1b p2 p2b az_switches
+xswitches vdd vss vref vref vhold nout nip cn cnr p1 p1b p2 p2b 0 az_switches
 xnull vdd vss nip vref gate cnr vbp vbpc vbn vbnc nout az_null
 
 * loop broken between Cn and the auxiliary gate, closed at dc

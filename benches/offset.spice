@@ -1,16 +1,19 @@
 offset of the gain-of-100 channel after 50 nulling cycles
 .include spice/az_opamp.spice
 .param signal=0
-.param enable_at=10.002u
+.param enable_at=110.002u
 .param settled=0
 .include benches/channel.spice
 
 .control
-save v(out) v(vref)
-tran 20n 1010u uic
+save v(out) v(vref) v(vdd) v(xamp.vhold) v(xamp.p1) v(xamp.p2)
+tran 100n 1110.5u uic
 let error = (v(out) - v(vref))/100
-meas tran vos_mean avg error from=990u to=1010u
+let start = 110u
+let cycles = 50
+meas tran vos_mean avg error from=1090u to=1110u
 let vos_uv = abs(vos_mean)*1e6
 echo "vos_uv = $&vos_uv"
 .endc
+.include benches/channel_figures.spice
 .end

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=vhold}
 C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=nout}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=p2}
+C {devices/ipin.sym} -400 260 0 0 {name=p12 lab=preset}
 C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=vbpc}
 C {devices/ipin.sym} -400 360 0 0 {name=p9 lab=vbn}
@@ -124,6 +125,18 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l70 lab=vhold}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l72 lab=cmr}
 T {identical to M15} 2050 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l301 lab=preset}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l302 lab=vhold}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l304 lab=cm}
+T {preset of cm, a copy of M15 so that its injection is common with M20} 2450 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l305 lab=preset}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l306 lab=vhold}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l308 lab=cmr}
+T {preset of cmr, identical to M19} 2850 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Chold[55:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l73 lab=cm}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l74 lab=vss}

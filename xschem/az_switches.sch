@@ -17,6 +17,7 @@ C {devices/ipin.sym} -400 450 0 0 {name=p10 lab=p1}
 C {devices/ipin.sym} -400 500 0 0 {name=p11 lab=p1b}
 C {devices/ipin.sym} -400 550 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -400 600 0 0 {name=p13 lab=p2b}
+C {devices/ipin.sym} -400 650 0 0 {name=p14 lab=preset}
 T {vdd and p1b are unused because every switch is a single nmos} -400 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Ms1p L=0.15 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=p2}
@@ -42,6 +43,30 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l14 lab=vhold}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l15 lab=cnr}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
 T {copy of ms2, so injection cancels} 150 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=Ms1p_dummy L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l201 lab=p2b}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l202 lab=inp}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l203 lab=inp}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l204 lab=vss}
+T {half of ms1p on the opposite gate, so inp sees no net charge at a p2 edge} 150 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Ms1n_dummy L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l205 lab=p2}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l206 lab=inn}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l207 lab=inn}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l208 lab=vss}
+T {half of ms1n on the opposite gate, so inn sees no net charge at a p2b edge} 150 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mpreset L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l209 lab=preset}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l210 lab=vhold}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l211 lab=cn}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l212 lab=vss}
+T {ties cn to vhold from power-up until the loops start} 150 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Mpreset_r L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l213 lab=preset}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l214 lab=vhold}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l215 lab=cnr}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l216 lab=vss}
+T {identical to mpreset, so their injection is common} 150 990 0 0 0.2 0.2 {}
 T {38 square hold units near the largest drawn size, top plate on the hold node} 700 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=Chold1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l17 lab=cn}

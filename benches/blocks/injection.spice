@@ -4,7 +4,7 @@ vref vref 0 {vcm}
 ibias ibias 0 10u
 rbias ibias 0 10Meg
 xbias vdd 0 ibias vbp vbpc vbn vbnc vhold az_bias
-xcore vdd 0 inp out vhold nout p2 vbp vbpc vbn vbnc o1 az_core
+xcore vdd 0 inp out vhold nout p2 0 vbp vbpc vbn vbnc o1 az_core
 xout vdd 0 o1 out vbp az_output
 rload out vref 10k
 cload out 0 10p
@@ -15,7 +15,7 @@ vnout nout 0 0.3
 * p2 from 1.8 V to 0 in 1 ns, then the same edge at the supply's own swing
 vp2 p2 0 pwl(0 1.8 1u 1.8 1.001u 0)
 vp2b p2b 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xcoreb vdd 0 inpb outb vhold noutb p2b vbp vbpc vbn vbnc o1b az_core
+xcoreb vdd 0 inpb outb vhold noutb p2b 0 vbp vbpc vbn vbnc o1b az_core
 xoutb vdd 0 o1b outb vbp az_output
 rloadb outb vref 10k
 cloadb outb 0 10p

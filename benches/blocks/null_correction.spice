@@ -7,7 +7,7 @@ vp1 p1 0 {vdd}
 vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
-xswitches vdd 0 inp inn vhold nout nip_switch cn cnr p1 p1b p2 p2b az_switches
+xswitches vdd 0 inp inn vhold nout nip_switch cn cnr p1 p1b p2 p2b 0 az_switches
 voffset nip nip_switch 0
 xnull vdd 0 nip inn cn cnr vbp vbpc vbn vbnc nout az_null
 

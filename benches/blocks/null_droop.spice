@@ -8,14 +8,14 @@ vp1 p1 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vstand_in stand_in 0 pwl(0 0 1.001u 0 1.051u {vdd})
 
 * low end: nout pulled to vhold - 100 mV once s2 is open
-xswitches_low vdd 0 inp inn vhold nout_low nip_switch cn_low cnr_low p1 0 0 vdd az_switches
+xswitches_low vdd 0 inp inn vhold nout_low nip_switch cn_low cnr_low p1 0 0 vdd 0 az_switches
 voffset nip_low nip_switch 0
 xnull_low vdd 0 nip_low inn cn_low cnr_low vbp vbpc vbn vbnc nout_low az_null
 vlow level_low vhold -0.1
 xstand_low nout_low stand_in level_low 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 
 * high end: vhold + 100 mV
-xswitches_high vdd 0 inp inn vhold nout_high nip_high cn_high cnr_high p1 0 0 vdd az_switches
+xswitches_high vdd 0 inp inn vhold nout_high nip_high cn_high cnr_high p1 0 0 vdd 0 az_switches
 xnull_high vdd 0 nip_high inn cn_high cnr_high vbp vbpc vbn vbnc nout_high az_null
 vhigh level_high vhold 0.1
 xstand_high nout_high stand_in level_high 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 vp1 p1 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xswitches vdd 0 inp inn vhold nout nip_switch cn cnr p1 0 0 vdd az_switches
+xswitches vdd 0 inp inn vhold nout nip_switch cn cnr p1 0 0 vdd 0 az_switches
 voffset nip nip_switch 0
 xnull vdd 0 nip inn cn cnr vbp vbpc vbn vbnc nout az_null
 

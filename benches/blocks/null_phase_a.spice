@@ -7,13 +7,13 @@ vinn inn 0 {vcm}
 
 * phase a for 9.9 us from 11.1 us, every 20 us, with 1 ns edges
 vp1 p1 0 pulse({vdd} 0 1u 1n 1n 10.1u 20u)
-xswitches vdd 0 inp inn vhold nout nip_switch cn cnr p1 0 0 vdd az_switches
+xswitches vdd 0 inp inn vhold nout nip_switch cn cnr p1 0 0 vdd 0 az_switches
 voffset nip_step nip_switch 0
 vstep nip nip_step pwl(0 0 3u 0 3.01u 5m)
 xnull vdd 0 nip inn cn cnr vbp vbpc vbn vbnc nout az_null
 
 * the same with a 1 mV step, near the small-signal rate
-xswitches_small vdd 0 inp inn vhold nout_small nip_switch_small cn_small cnr_small p1 0 0 vdd az_switches
+xswitches_small vdd 0 inp inn vhold nout_small nip_switch_small cn_small cnr_small p1 0 0 vdd 0 az_switches
 voffset_small nip_step_small nip_switch_small 0
 vstep_small nip_small nip_step_small pwl(0 0 3u 0 3.01u 1m)
 xnull_small vdd 0 nip_small inn cn_small cnr_small vbp vbpc vbn vbnc nout_small az_null

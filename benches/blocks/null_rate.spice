@@ -16,7 +16,7 @@ vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vcn_probe cn vhold dc 0 ac 0
 vnout_probe nout vhold dc 0 ac 0
-xswitches vdd 0 inn inn vhold nout nip_switch cn cnr p1 0 p2 p2b az_switches
+xswitches vdd 0 inn inn vhold nout nip_switch cn cnr p1 0 p2 p2b 0 az_switches
 xload vdd 0 nip_switch inn cn cnr vbp vbpc vbn vbnc nout az_null
 
 .control

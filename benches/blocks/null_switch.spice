@@ -10,14 +10,14 @@ vnout nout vhold 1m
 vhold_side hold_side vhold 1m
 vcn cn vhold 0
 vcnr cnr vhold 0
-xswitches vdd 0 inp inn hold_side nout nip cn cnr vdd 0 vdd vdd az_switches
+xswitches vdd 0 inp inn hold_side nout nip cn cnr vdd 0 vdd vdd 0 az_switches
 
 * input and hold capacitance with every switch open
 vinp_open inp_open 0 {vcm}
 vinn_open inn_open 0 {vcm}
 vnip_probe nip_open 0 {vcm} ac 0
 vcn_probe cn_open vhold dc 0 ac 0
-xswitches_open vdd 0 inp_open inn_open vhold nout_open nip_open cn_open cnr_open 0 vdd 0 0 az_switches
+xswitches_open vdd 0 inp_open inn_open vhold nout_open nip_open cn_open cnr_open 0 vdd 0 0 0 az_switches
 xnull vdd 0 nip_open inn_open cn_servo cnr_open vbp vbpc vbn vbnc nout_open az_null
 lservo nout_open cn_servo 1e9
 
