@@ -24,60 +24,53 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=vbn}
 T {one unit, 5 uA} 450 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l12 lab=vss}
-T {vbn reference unit} 850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vbn reference unit, 5 uA over four fingers for a low vdsat} 850 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l16 lab=vss}
-T {copies 5 uA back up} 1250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one vbn unit, copies 5 uA back up} 1250 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l20 lab=vbp}
-T {vbp reference unit} 1650 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l21 lab=vbn}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l22 lab=vbpc}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l24 lab=vss}
-T {5 uA for the cascode bias} 2050 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=vbpc}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l26 lab=replica}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l28 lab=vbpc}
-T {replica of the pmos cascode} 50 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M8 L=6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l29 lab=vbpc}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l30 lab=vdd}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l32 lab=replica}
-T {triode, sets source headroom} 450 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M9 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbp reference unit, 5 uA over two fingers for a low vsdsat} 1650 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l24 lab=vbpc}
+T {one vbp unit, 5 uA into r1} 2050 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 270 0 1 {name=l25 lab=vbpc}
+C {devices/lab_pin.sym} 0 330 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=vss}
+T {vbpc near 10 mV: the pmos cascodes of every stage then leave their sources 0.2 V or more at ss cold, where a cascode replica above an nmos sink could not keep the sink saturated} 50 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M9 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l33 lab=vbp}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l36 lab=vbnc}
-T {5 uA for the cascode bias} 850 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one vbp unit, 5 uA for the cascode bias} 850 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M10 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l37 lab=vbnc}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l38 lab=vbnc}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l40 lab=vhold}
-T {replica of the nmos cascode} 1250 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M11 L=6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l40 lab=cascode_level}
+T {replica of the nmos cascode at its density} 1250 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M11 L=6 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l41 lab=vbnc}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l42 lab=vhold}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l42 lab=cascode_level}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l44 lab=vss}
-T {triode, its drop is vhold} 1650 240 0 0 0.2 0.2 {}
+T {triode, its drop sets the nmos summing nodes of the core} 1650 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 1 {name=l45 lab=vhold}
 C {devices/lab_pin.sym} 2000 330 0 1 {name=l46 lab=vss}
@@ -94,3 +87,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C4 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 800 570 0 1 {name=l51 lab=vhold}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l52 lab=vss}
 T {decoupling unit} 850 540 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M12 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l60 lab=vbp}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l63 lab=hold_gate}
+T {two vbp units, 10 uA for a stiff vhold} 50 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M13 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l64 lab=hold_gate}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l65 lab=hold_gate}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l67 lab=vhold}
+T {m10 at twice the width} 450 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M14 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l68 lab=hold_gate}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l69 lab=vhold}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l71 lab=vss}
+T {triode, its drop is vhold: high enough for the null output cascode at the low end of the hold span, low enough for the auxiliary pairs at the high end} 850 840 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=vss}
 T {gm for the output pole and gain} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=2 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=2 W=480 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=vbp}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vdd}

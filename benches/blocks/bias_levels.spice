@@ -5,17 +5,17 @@ rbias ibias 0 10Meg
 xbias vdd 0 ibias vbp vbpc vbn vbnc vhold az_bias
 
 * units at a mid-rail drain
-xpunit pd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
+xpunit pd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2
 vpd pd 0 0.9
-xnunit nd vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+xnunit nd vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4
 vnd vdd nd 0.9
 
 * cascoded units fed 5 uA from an ideal bench source at the far end
-xpsrc ps vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
+xpsrc ps vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2
 xpcas pc vbpc ps vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 vpc pc 0 0.6
-xnsrc ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
-xncas nc vbnc ns 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xnsrc ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4
+xncas nc vbnc ns 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
 vnc vdd nc 0.6
 
 .control

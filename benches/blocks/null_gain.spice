@@ -20,8 +20,8 @@ let headroom = 1000*(v(vdd) - v(xnull.fold1) - @m.xnull.xmsource1.msky130_fd_pr_
 echo fold_headroom_mv = $&headroom
 let current = -1e6*i(vsupply)
 echo null_current_ua = $&current
-let sum_node = 1000*v(xnull.sum2)
-echo sum_node_mv = $&sum_node
+let mirror_node = 1000*v(xnull.mirror)
+echo mirror_node_mv = $&mirror_node
 
 set worst_span = 1000
 set worst_own = 1000

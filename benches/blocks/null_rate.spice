@@ -1,7 +1,6 @@
 null amplifier transconductance and the rates of both nulling loops
 .include bias_reference.spice
 vdd vdd 0 {vdd}
-vmain main_hold 0 {main_hold*1e12}
 
 * transconductances with nout held at vhold
 vinp nip 0 {vcm} ac 0
@@ -19,10 +18,17 @@ vnout_probe nout vhold dc 0 ac 0
 xswitches vdd 0 inn inn vhold nout nip_switch cn cnr p1 0 p2 p2b 0 az_switches
 xload vdd 0 nip_switch inn cn cnr vbp vbpc vbn vbnc nout az_null
 
+* main path in a unity-gain follower with s3 open, for alpha_m and Cm at this corner
+xcore vdd 0 nip out_main vhold vhold 0 0 vbp vbpc vbn vbnc o1_main az_core
+xoutput vdd 0 o1_main out_main vbp az_output
+rload_main out_main nip 10k
+cload_main out_main 0 10p
+rhold_main xcore.cm vhold 1g
+rhold_main_dummy xcore.cmr vhold 1g
+iprobe_main 0 xcore.cm dc 0 ac 0
+
 .control
 op
-let value = v(main_hold)*1e-12
-set main_hold = "$&value"
 alter vinp ac = 1
 ac lin 1 1 1
 let g = mag(i(vout))
@@ -59,8 +65,16 @@ echo rate_krad_s = $&value
 let value = exp(-rate*9.8u)
 echo decay_per_phase = $&value
 
-* main loop rate, with alpha_m Cm of the main hold at this corner (in pF on main_hold)
-let value = $gm_null/$main_hold/1000
+* main loop rate: a current into cm gives alpha_m as V(cm)/V(out) and Cm from V(cm)
+alter vnout_probe ac = 0
+alter iprobe_main ac = 1
+ac lin 1 1k 1k
+let alpha_m = mag(v(xcore.cm))/mag(v(out_main))
+let cm = 1/(2*pi*1k*mag(v(xcore.cm)))
+echo alpha_m = $&alpha_m
+let value = cm*1e12
+echo cm_pf = $&value
+let value = $gm_null/(alpha_m*cm)/1000
 echo rate_main_krad_s = $&value
 .endc
 .end

@@ -37,9 +37,9 @@ let out_p_mv = (abs(@m.xout.xm2.msky130_fd_pr__pfet_01v8[vds]) - @m.xout.xm2.msk
 * primary pair headroom: vcm - vgs - vdsat of the tail
 let pair_headroom_mv = (v(inp) - @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 
-* auxiliary headroom: vdd - 50 mV - (vhold + s + vsg + vsdsat of the tail), s = alpha x 15 mV
+* auxiliary headroom: vdd - 100 mV - (vhold + s + vsg + vsdsat of the tail), s = alpha x 15 mV
 let alpha_gm = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xcore.xm12.msky130_fd_pr__pfet_01v8[gm]
-let aux_headroom_mv = (v(vdd) - 0.05 - v(vhold) - alpha_gm*15m - abs(@m.xcore.xm12.msky130_fd_pr__pfet_01v8[vgs]) - @m.xcore.xm14.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+let aux_headroom_mv = (v(vdd) - 0.1 - v(vhold) - alpha_gm*15m - abs(@m.xcore.xm12.msky130_fd_pr__pfet_01v8[vgs]) - @m.xcore.xm14.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 
 ac lin 1 1e3 1e3
 let unit = mag(i(vunit))/(2*pi*1e3)
