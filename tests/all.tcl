@@ -95,6 +95,25 @@ check overlap_rising {deck_figure overlap_rising.spice {pulse_count runt_count o
 check overlap_falling {deck_figure overlap_falling.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
 fails overlap_missing {deck_figure overlap_missing.spice {pulse_count runt_count overlap_v}}
 
+# figures of a nulling run, on known waveforms with the short pulse and the hold excursion in either place
+proc channel_figures {deck} {
+    set names {ripple_uv phase_a_uv phase_b_uv phase_split_uv vhold_dip_mv settle_cycle p1_pulses p2_pulses shortest_phase_us}
+    set failed [catch {deck_figure $deck $names} figures]
+    file delete [file join $::cases cycles.txt]
+    if {$failed} {
+        error $figures
+    }
+    set values {}
+    foreach value $figures {
+        lappend values [format %.3g $value]
+    }
+    return $values
+}
+check channel_known {channel_figures channel_known.spice} {30 12 7 5 30 4 4 4 5}
+check channel_known_swapped {channel_figures channel_known_swapped.spice} {30 12 7 5 30 4 4 4 5}
+fails channel_missing_start {channel_figures channel_missing_start.spice}
+fails channel_open_pulse {channel_figures channel_open_pulse.spice}
+
 # a listed miss is printed and kept, and fails nothing
 set listed {}
 set channel [open [file join $here misses.txt]]

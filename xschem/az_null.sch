@@ -119,32 +119,32 @@ C {devices/lab_pin.sym} 1220 1130 0 1 {name=l66 lab=ncascode}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1220 1100 0 1 {name=l68 lab=vdd}
 T {narrow and long, about 0.17 uA with the narrow-width effect} 1350 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mdiode_n L=20 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mdiode_n L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l69 lab=ncascode}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l70 lab=ncascode}
 C {devices/lab_pin.sym} 1220 1330 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 1 {name=l72 lab=vss}
 T {long: its vgs puts the summing nodes where mirror and output cascode keep equal margins} 1350 1290 0 0 0.2 0.2 {}
 T {vbnc is left open because at its level the output cascode would sit in triode with nout near vhold} 0 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mauxtail_1 L=2 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mauxtail_1 L=2 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l73 lab=vbp}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l74 lab=aux_tail1}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l76 lab=vdd}
 T {stack of vbp units, about 0.5 uA} 150 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=Mauxtail_2 L=2 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=Mauxtail_2 L=2 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1750 0 0 {name=l77 lab=vbp}
 C {devices/lab_pin.sym} 20 1780 0 1 {name=l78 lab=aux_tail2}
 C {devices/lab_pin.sym} 20 1720 0 1 {name=l79 lab=aux_tail1}
 C {devices/lab_pin.sym} 20 1750 0 1 {name=l80 lab=vdd}
 T {stack segment} 150 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=Mauxtail_3 L=2 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=Mauxtail_3 L=2 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l81 lab=vbp}
 C {devices/lab_pin.sym} 20 1930 0 1 {name=l82 lab=aux_tail3}
 C {devices/lab_pin.sym} 20 1870 0 1 {name=l83 lab=aux_tail2}
 C {devices/lab_pin.sym} 20 1900 0 1 {name=l84 lab=vdd}
 T {stack segment} 150 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2050 0 0 {name=Mauxtail_4 L=2 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2050 0 0 {name=Mauxtail_4 L=2 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2050 0 0 {name=l85 lab=vbp}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l86 lab=aux_common}
 C {devices/lab_pin.sym} 20 2020 0 1 {name=l87 lab=aux_tail3}
