@@ -41,6 +41,29 @@ Auxiliary ratio
 Gain spread of the channel
    With unit resistors of W=1, L=1.95 the gain of az_gain spread by 1.75% (gain, 1 sigma of 10 samples at tt), which is 87 uV on a 5 mV bridge signal. Units of W=8, L=23.3 (still about 1 kOhm) give 0.13%.
 
+Bias density
+   The tail of the primary pair kept 79 mV above VDSsat at ss_cold and the auxiliary headroom fell 27 mV short of
+   the 100 mV line (operating, make blocks before the fix). The vbn and vbp reference diodes ran at about 5 uA per
+   square, so every mirror device had 150 to 240 mV of VDSsat. The vbn diode and every vbn unit are now four times
+   wider, the vbp diode and every vbp unit twice, and the auxiliary pair is W=360, L=0.5 for a lower VSG. The tail
+   now keeps 147 mV at ss_cold and the auxiliary headroom 12 mV above its line (operating, make blocks).
+
+Cascode bias
+   The current source of the vbpc generator sat in triode at every corner, with vbpc at 40 to 115 mV. At 1.7 V and
+   -40 C the gate of a PMOS cascode must sit within about 0.15 V of ground for the folding sources to keep their
+   margin, where no NMOS sink can stay saturated. vbpc is now set by one vbp unit into a 2 kOhm res_high_po, about
+   10 mV, and the generator has no device in triode (margins, make blocks).
+
+NMOS cascode at ff_hot
+   The cascode at o1 kept 98 mV above VDSsat at ff_hot (operating). The cascodes and their replica in az_bias are
+   now W=8, and the cascode keeps 154 mV.
+
+Hold level
+   vhold had been the drop of the triode device that also sets vbnc, so raising it for the null output moved the
+   core's summing nodes up and took the margin of its NMOS cascode. vhold now has a stack of its own (M12 to M14
+   of az_bias, 10 uA) at 0.38, 0.46 and 0.52 V at ss_cold, tt and ff_hot (function, CI sign-off run), and the core's
+   cascode level stays where it was.
+
 Null path
 ---------
 
@@ -74,6 +97,26 @@ Null gain with vbnc
 S1 resistance
    At W=20, S1 had 14.7 kOhm at ss_cold, where it is in weak inversion at 0.9 V. At W=36 it has 5.6 kOhm
    (null_switch).
+
+Mirror of the null amplifier
+   The null mirror kept 42 to 63 mV above VDSsat with the summing nodes near 0.1 V, under 4 UT at 85 C. Removing the
+   NMOS cascode under nout gave the mirror its margin but only 57 dB of gain at W=16, L=8 and 59 dB at L=20
+   (null_gain, make blocks), under the 66 dB line, because the mirror's output resistance at 0.38 uA and a low drain
+   voltage is only about 40 MOhm. The cascode stays. vhold was raised, and a long diode (L=18) puts the summing nodes
+   where the mirror and the output cascode share what is left at the low end of the span. Over vhold +-75 mV on nout
+   and +-50 mV on Cn the least margin above the line is 2.4 mV at tt, 5.4 mV at ss_cold and 8.7 mV at ff_hot
+   (margins, make blocks), and the null gain is at least 80 dB (null_gain).
+
+Null correction range
+   With the bias change the null correction range fell to 4.81 mV at ss_cold (null_correction). The auxiliary tail
+   is now 12% wider, which gives 5.21 mV and alpha_n of 7.3 to 9.0, and costs 1.3 nV/rtHz of noise at ff_hot because
+   the phase-A loop is faster.
+
+Per-phase decay at ss_cold
+   After the changes above the fourth phase A after a 5 mV step decays by 0.616 at ss_cold (null_phase_a), above the
+   0.6 of the budget. The first phase decays by 0.587 and a 1 mV step by 0.551. A faster loop would cost noise,
+   which at ff_hot is within 1.4 nV/rtHz of its limit, so the budget line stays unmet and is listed in
+   signoff/pending.
 
 Clock generator
 ---------------
@@ -111,6 +154,22 @@ Noise analysis
 Transient of the clock generator
    Trapezoidal integration rang at the clock edges with a 10 ns step. The block benches of az_clockgen use
    Gear integration and a 1 ns step.
+
+Injection bench at ss_cold
+   null_injection stopped with a time step too small on xnull.pgate at ss_cold, with reltol 1e-6 and trapezoidal
+   integration. It now uses Gear integration at the same tolerances.
+
+Ripple of the inputs
+   S1 switched the null input between inp and inn, and its channel charge and overlap kicked both inputs at every
+   phase edge. Each input now carries a half-size dummy on the complement of its own S1 gate. The ripple over the last
+   clock period is 0.41 to 0.67 uV peak-to-peak input-referred and the two phase means are within 0.29 uV (function,
+   CI sign-off run, schematic).
+
+Start-up with preset
+   With preset released at the rising edge at 50 us, vhold dipped 24.7 mV at the first phase A at tt (function),
+   because vhold had not yet settled with the 345 pF of holds on it (about 15 us of time constant) and the dummies
+   were preset to a level it then left. preset now lasts until the rising edge at 90 us and vhold has its own 10 uA
+   stack. The dip is 0.08 to 0.13 mV and the channel is within 10 uV of its final error from cycle 3 on (function).
 
 Simulator tolerance and CPU time
 --------------------------------

@@ -87,3 +87,75 @@ and are handled the same way.
      - Bandwidth budget at tt raised so that this crossing keeps 4 MHz.
      - project rows ugbw_hot_cap_high and phase_margin_hot_cap_high (ss, 1.7 V, 85 C, res and cap high);
        make crossings runs the follower at ff and ss, 85 C, with res and cap high.
+
+First cut
+---------
+
+The first transistor-level cut was read again as netlists and waveforms: the function and convergence benches at
+ss_cold and ff_hot with the phases, hold nodes, vhold and supply current saved, operating points of every device with
+the loops held, mismatch samples with and without nulling, and the offset terms of the optimum-ratio analysis. Every
+sign-off row was met on the schematic, and none of the cases below was caught by a row. Each fix below is in the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The channel charge and overlap of S1 kick both inputs at every phase edge. The output rang 79 to 109 uV
+       peak-to-peak input-referred, and the unequal phase means left every sample about -2 uV off.
+     - high
+     - A half-size dummy at each input, driven by the complement of the gate of its own S1 device (p2b at inp, p2
+       at inn), so each node's charge cancels on one edge.
+     - function and offset print ripple_uv, phase_a_uv and phase_b_uv; project rows ripple, phase_means,
+       offset_ripple and offset_phase_means at every corner.
+   * - V2
+     - With a 20 ns step over a p1 edge at reltol 1e-4, the clock generator's enable latch flipped and cut phases
+       to 2.5 to 4.6 ns runts at ff_hot, which the tenfold tolerance check on the final offset could not see.
+     - high
+     - Breakpoints 12.5 ns apart through 250 ns after every clk edge keep the step at 5 ns or less over the dead
+       time and both phase edges (benches/channel.spice).
+     - function and offset print p1_pulses, p2_pulses and shortest_phase_us; project rows phase_a_pulses,
+       phase_b_pulses, shortest_phase and their offset rows at every corner; the tolerance run of the per-cycle
+       trajectory in the design notes.
+   * - V3
+     - The discharged dummies pulled vhold from 0.286 to 0.120 V at the first phase A at ss_cold, Cm slewed from
+       0 V, and the channel was within 3 uV only by cycle 21 to 25.
+     - medium
+     - A preset input ties the four hold nodes to vhold from power-up with the loops open, and en rises only after
+       vhold has settled with the holds on it.
+     - function prints vhold_dip_mv and settle_cycle; project rows vhold_dip and settling_cycle at every corner.
+   * - V4
+     - The vbpc generator's current source sat in triode at every corner (vbpc 40 to 115 mV).
+     - high
+     - vbpc is set by one vbp unit into a poly resistor, which needs no headroom.
+     - margins in make blocks prints every saturated device's margin over the hold span; rows bias_margins,
+       core_margins, output_margins.
+   * - V5
+     - The null amplifier's mirror kept 42 to 63 mV above VDSsat, under 4 UT at 85 C, and nout near 0.23 V at the
+       low end of the span left no room for a cascode and a mirror.
+     - medium
+     - vhold comes from a stack of its own, high enough for the output cascode at the low end of the span, and a
+       long diode sets the summing nodes where mirror and cascode share what is left.
+     - margins (row null_margins) and null_gain in make blocks, at every corner over the spans of Cm and Cn.
+   * - V6
+     - The ratios were never taken from the optimum-ratio analysis.
+     - medium
+     - The analysis is written down at every corner from the block benches, with the chosen ratios and the reason
+       where they leave the optimum.
+     - make ratio, recorded in the design notes.
+   * - V7
+     - The block benches took alpha_m Cm as a number typed per corner.
+     - low
+     - null_rate measures alpha_m and Cm on a core of its own.
+     - make blocks, with no corner parameter but vcm.
+   * - V8
+     - The primary and auxiliary headroom lines passed a tail with 50 mV of margin.
+     - low
+     - Both lines raised to 100 mV.
+     - rows pair_headroom and aux_headroom (operating) in make blocks.

@@ -25,6 +25,7 @@ Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS opera
                     | S1, S2, Cn    |
                     +---------------+
  clk, en --> az_clockgen --> p1 p1b p2 p2b (to every switch)
+ preset ---> hold nodes tied to vhold until the loops start
  ibias ----> az_bias ------> vbp vbpc vbn vbnc vhold (to every stage)
 ```
 
@@ -62,6 +63,7 @@ and stand in signoff/pending.
 | ibias | input | 10 uA bias reference, sunk from the pin |
 | clk | input | 50 kHz nulling clock, phase A while high |
 | en | input | high lets the phases run; low holds both loops, every hold switch open |
+| preset | input | high from power-up until the loops start: the four hold nodes are tied to vhold; low before en rises |
 
 ## Use
 
