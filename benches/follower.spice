@@ -17,6 +17,7 @@ ac dec 50 10 1g
 let loop = -v(out)/v(inn)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+wrdata follower_loop.txt loop_db loop_phase
 meas ac crossover when loop_db=0
 meas ac phase_at find loop_phase at=crossover
 let ugbw_mhz = crossover/1e6

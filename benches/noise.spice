@@ -53,6 +53,7 @@ set kt_value = "$&kt"
 * main path at 10 kHz
 noise v(out) vsignal dec 10 1k 100k
 setplot previous
+wrdata main_noise.txt inoise_spectrum
 let at_10k = abs(frequency - 10k) lt 1
 if mean(at_10k)*length(at_10k) ne 1
   echo "noise: no single point at 10 kHz"
