@@ -1,9 +1,34 @@
 set scripts [file join [file dirname [info script]] .. scripts]
 source [file join $scripts measure.tcl]
 source [file join $scripts deck.tcl]
+source [file join $scripts model.tcl]
 
 set cycles 50
 set injection 10e-3
+
+# --parameters runs the parameter decks alone; --reltol sets the tolerance of the whole-amplifier run
+set parameters_only 0
+set reltol ""
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        --parameters {
+            set parameters_only 1
+        }
+        --reltol {
+            set arguments [lassign $arguments reltol]
+            if {![string is double -strict $reltol] || $reltol <= 0} {
+                puts stderr "convergence: --reltol needs a positive number"
+                exit 1
+            }
+        }
+        default {
+            puts stderr "convergence: unknown option $option"
+            exit 1
+        }
+    }
+}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -14,46 +39,138 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
 
-set cycle_file [file join $folder cycles.txt]
-file delete -force $cycle_file
+set transistor_file [file join $folder transistor_cycles.txt]
+set model_file [file join $folder model_cycles.txt]
+set parameter_file [file join $folder model_parameters.txt]
+file delete -force $transistor_file $model_file $parameter_file
 
 set spiceinit [open [file join $folder .spiceinit] w]
 puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
 close $spiceinit
 
-proc write_deck {path circuit control} {
-    global env root injection
+proc fail {message} {
+    puts stderr "convergence: $message"
+    exit 1
+}
+
+proc run_deck {path} {
+    set log [file rootname $path].log
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        fail "ngspice failed on $path: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error} $line]} {
+            fail "ngspice reported an error in $path: $line"
+        }
+    }
+    return $text
+}
+
+# parameter decks
+
+set blocks [file join $root benches blocks]
+set parameter_decks [list \
+    correction [file join $root benches model correction_slope.spice] \
+    injection [file join $blocks injection.spice] \
+    null_injection [file join $blocks null_injection.spice] \
+    null_gain [file join $blocks null_gain.spice] \
+    main_offset [file join $blocks main_offset.spice] \
+    null_offset [file join $blocks null_offset.spice] \
+    null_phase_a [file join $blocks null_phase_a.spice] \
+    sharing [file join $root benches model sharing.spice] \
+    phase_b [file join $root benches model phase_b.spice]]
+
+# each deck after its title line, at the command's corner, with the bias reference by its full path
+proc write_block_deck {path source} {
+    global env injection blocks
+    if {![file readable $source]} {
+        fail "no deck $source"
+    }
+    set channel [open $source]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body [join [lrange $lines 1 end] \n]
+    set reference [file join $blocks bias_reference.spice]
+    regsub -line -all {^\.include\s+bias_reference\.spice\s*$} $body ".include $reference" body
+
+    set channel [open $path w]
+    puts $channel "[lindex $lines 0], for the model"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".param injection=$injection"
+    puts $channel $body
+    close $channel
+}
+
+cd $folder
+
+set figures {}
+foreach {name source} $parameter_decks {
+    set path [file join $folder parameters_$name.spice]
+    write_block_deck $path $source
+    set text [run_deck $path]
+    set deck_figures [model::figures $text]
+    if {$name eq "null_gain"} {
+        if {[catch {model::gain_table $text} table]} {
+            fail "null_gain: $table"
+        }
+        set deck_figures [dict merge $deck_figures $table]
+    }
+    dict set figures $name $deck_figures
+}
+if {[catch {model::parameters $figures} parameters]} {
+    fail $parameters
+}
+model::write_parameters $parameter_file $parameters \
+    "measured by the block benches of the convergence command at corner $env(SIGNOFF_CORNER)"
+
+if {$parameters_only} {
+    dict for {name value} $parameters {
+        puts "$name = [format %.6g $value]"
+    }
+    exit 0
+}
+
+# model
+
+set program [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $program [file join $root model az_opamp_model.sv] \
+        [file join $root model convergence_tb.sv] 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+if {[catch {exec vvp -n $program +model_parameters=$parameter_file +injection=$injection +cycles=$cycles \
+        +trajectory=$model_file > [file join $folder model.log] 2>@1} message]} {
+    fail "the model failed: $message"
+}
+if {[catch {measure::read_cycles $model_file $cycles} model_offsets]} {
+    fail $model_offsets
+}
+
+# transistors
+
+proc write_deck {path control} {
+    global env root injection reltol
     set channel [open $path w]
     puts $channel "nulling of an offset injected in series with the main path"
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
+    if {$reltol ne ""} {
+        puts $channel ".options reltol=$reltol"
+    }
     puts $channel [deck::injected_top [file join $root spice az_opamp.spice]]
     puts $channel ".param signal=0"
     puts $channel ".param injection=$injection"
     puts $channel ".param enable_at=110.002u"
     puts $channel ".param settled=1"
     puts $channel ".include [file join $root benches channel.spice]"
-    puts $channel $circuit
     puts $channel $control
     close $channel
 }
 
-proc run_deck {path} {
-    global folder
-    set log [file rootname $path].log
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        puts stderr "convergence: ngspice failed on $path: $message"
-        exit 1
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-cd $folder
-
-write_deck [file join $folder convergence.spice] "" {.control
+write_deck [file join $folder convergence.spice] {.control
 save v(out) v(vref)
 tran 100n 1110.5u
 let error = (v(out) - v(vref))/100
@@ -63,23 +180,29 @@ while k <= 50
   let stop = start + 20u
   let cycle = 1e9
   meas tran cycle avg error from=$&start to=$&stop
-  echo "cycle $&k $&cycle" >> cycles.txt
+  echo "cycle $&k $&cycle" >> transistor_cycles.txt
   let k = k + 1
 end
 .endc
 .end}
 run_deck [file join $folder convergence.spice]
 
-if {[catch {measure::read_cycles $cycle_file $cycles} offsets]} {
-    puts stderr "convergence: $offsets"
-    exit 1
+if {[catch {measure::read_cycles $transistor_file $cycles} offsets]} {
+    fail $offsets
 }
 foreach value $offsets {
     if {abs($value) > 1.0} {
-        puts stderr "convergence: a cycle measurement failed"
-        exit 1
+        fail "a cycle measurement failed"
     }
 }
 
+# figures
+
 puts "overshoot_pct = [format %.4g [measure::overshoot_pct $offsets $injection]]"
 puts "residual_uv = [format %.4g [expr {1e6 * [measure::residual $offsets]}]]"
+puts "model_residual_uv = [format %.4g [expr {1e6 * [measure::residual $model_offsets]}]]"
+puts "agreement_uv = [format %.4g [expr {1e6 * [model::agreement $offsets $model_offsets]}]]"
+puts "largest_difference_uv = [format %.4g [expr {1e6 * [model::largest_difference $offsets $model_offsets]}]]"
+dict for {name value} $parameters {
+    puts "$name = [format %.6g $value]"
+}

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
+source [file join $root scripts model.tcl]
 
 set passed 0
 set failed 0
@@ -94,6 +95,105 @@ check pulses_known {deck_figure runt_count.spice {pulse_count runt_count overlap
 check overlap_rising {deck_figure overlap_rising.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
 check overlap_falling {deck_figure overlap_falling.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
 fails overlap_missing {deck_figure overlap_missing.spice {pulse_count runt_count overlap_v}}
+
+# model on hand-set parameters, against the closed form of its own equations
+set model_build [file join $root build tests]
+file mkdir $model_build
+set model_program [file join $model_build convergence.vvp]
+exec iverilog -g2012 -o $model_program [file join $root model az_opamp_model.sv] \
+    [file join $root model convergence_tb.sv]
+
+proc run_model {parameters injection} {
+    global model_program model_build cases
+    set trajectory [file join $model_build trajectory.txt]
+    file delete -force $trajectory
+    exec vvp -n $model_program +model_parameters=[file join $cases $parameters] +injection=$injection \
+        +cycles=50 +trajectory=$trajectory
+    return [measure::read_cycles $trajectory 50]
+}
+
+proc residual_uv {parameters injection} {
+    return [format %.6g [expr {1e6 * [lindex [run_model $parameters $injection] end]}]]
+}
+
+proc closed_uv {value} {
+    return [format %.6g [expr {1e6 * $value}]]
+}
+
+# flat gain A, alpha_m 5: x = s alpha_m/(A + alpha_m), and every deviation from it halves each cycle
+set gain 1000.0
+set static [expr {10e-3 * 5 / ($gain + 5)}]
+check model_flat_residual {residual_uv model_flat.txt 10e-3} [closed_uv $static]
+check model_flat_sign {residual_uv model_flat.txt -10e-3} [closed_uv [expr {-$static}]]
+check model_flat_decay {
+    set offsets [run_model model_flat.txt 10e-3]
+    format %.6f [expr {([lindex $offsets 9] - $static)/([lindex $offsets 8] - $static)}]
+} 0.500000
+set settling [expr {0.5 / log(2)}]
+check model_flat_first_cycle {
+    closed_uv [lindex [run_model model_flat.txt 10e-3] 0]
+} [closed_uv [expr {(10e-3 + $static + (10e-3 - $static) * $settling) / 2}]]
+
+# raw offsets and injection steps: Cn holds its target plus step/(1 - decay), Cm its own step twice over
+set null_target [expr {20e-6 / (1 / 10.0 + 1 / $gain)}]
+set null_error [expr {20e-6 - ($null_target + 10e-6 / 0.5) / 10}]
+set static [expr {(10e-3 + 100e-6) * 5 / ($gain + 5) + $null_error * $gain / ($gain + 5)}]
+set step [expr {50e-6 / 5}]
+check model_steps_residual {residual_uv model_steps.txt 10e-3} \
+    [closed_uv [expr {$static + $step * (1 + $settling)}]]
+
+# sharing onto Cm: the deviation D at the end of phase B is decay r (Vcn - Vcm)/(1 - decay (1 - r))
+set target [expr {-10e-3 / (1 / 5.0 + 1 / $gain)}]
+set static [expr {10e-3 * 5 / ($gain + 5)}]
+set deviation [expr {0.5 * 0.01 * (0 - $target) / (1 - 0.5 * 0.99)}]
+check model_sharing_residual {residual_uv model_sharing.txt 10e-3} \
+    [closed_uv [expr {$static + $deviation / 5 * (1 + $settling / 0.5) / 2}]]
+
+# 1/A = g0 + g1 v integrates to g0 v + g1 v^2/2, so phase B settles on a quadratic
+set g0 1e-3
+set g1 5e-3
+set b [expr {$g0 + 1 / 5.0}]
+set target [expr {(-$b + sqrt($b * $b - 2 * $g1 * 10e-3)) / $g1}]
+check model_sloped_residual {residual_uv model_sloped.txt 10e-3} [closed_uv [expr {10e-3 + $target / 5}]]
+
+# parameter reader
+foreach case {missing garbled extra unknown repeated range} {
+    fails model_reader_$case {run_model model_parameters_$case.txt 10e-3}
+}
+fails model_reader_no_file {run_model no_such_parameters.txt 10e-3}
+check model_reader_typical {llength [run_model model_parameters_tt.txt 10e-3]} 50
+
+# parameters from the deck figures
+check figures_parsed {model::figures "alpha_m = 5.1\nnoise\n decay_b = 0.56 \nx = abc\n"} {alpha_m 5.1 decay_b 0.56}
+check gain_table_named {
+    model::gain_table "nout_step -0.1 gain_db 75.9\nnout_step 0 gain_db 79.0\nnout_step 0.025 gain_db 79.2\n"
+} {null_gain_m100_db 75.9 null_gain_0_db 79.0 null_gain_p25_db 79.2}
+fails gain_table_garbled {model::gain_table "nout_step -0.1 gain_db 7x5.9\n"}
+fails gain_table_twice {model::gain_table "nout_step 0 gain_db 79\nnout_step 0.0 gain_db 78\n"}
+set deck_figures [dict create \
+    correction {alpha_m 5.09} null_injection {alpha_n 8.2 injection_uv -4.6} injection {injection_vdd_uv 0.02} \
+    sharing {share_m 4e-4 share_n 6e-4} main_offset {vos_mv -0.004} null_offset {offset_mv -0.02} \
+    null_phase_a {decay_small_4 0.52} phase_b {decay_b 0.56} \
+    null_gain {null_gain_m100_db 76 null_gain_m75_db 77 null_gain_m50_db 78 null_gain_m25_db 78.5 \
+        null_gain_0_db 79 null_gain_p25_db 79.2 null_gain_p50_db 79.4 null_gain_p75_db 79.5 null_gain_p100_db 79.6}]
+check parameters_offsets {
+    set parameters [model::parameters $deck_figures]
+    list [rounded [dict get $parameters offset_m_uv]] [rounded [dict get $parameters offset_n_uv]]
+} {-4 20}
+check parameters_order {lrange [dict keys [model::parameters $deck_figures]] 0 2} {alpha_m alpha_n null_gain_m100_db}
+fails parameters_missing {model::parameters [dict remove $deck_figures phase_b]}
+fails parameters_garbled {model::parameters [dict set deck_figures sharing share_m nan]}
+
+# trajectory comparison, with the worst cycle early and late and each trajectory first
+check difference_worst_early {rounded [model::largest_difference {0.01 0.004 0.001} {0.008 0.0035 0.0012}]} 0.002
+check difference_worst_late {rounded [model::largest_difference {0.01 0.004 0.001} {0.0095 0.0035 0.004}]} 0.003
+check difference_swapped {rounded [model::largest_difference {0.008 0.0035 0.0012} {0.01 0.004 0.001}]} 0.002
+check agreement_last {rounded [model::agreement {0.01 0.002 15e-6} {0.009 0.003 17e-6}]} 2e-06
+check agreement_swapped {rounded [model::agreement {0.009 0.003 17e-6} {0.01 0.002 15e-6}]} 2e-06
+check agreement_sign {rounded [model::agreement {0.01 -5e-6} {0.01 5e-6}]} 1e-05
+fails difference_lengths {model::largest_difference {0.01 0.004} {0.01}}
+fails difference_empty {model::largest_difference {} {}}
+fails agreement_lengths {model::agreement {0.01 0.004} {0.01}}
 
 # a listed miss is printed and kept, and fails nothing
 set listed {}
