@@ -4,7 +4,7 @@ CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check function bench blocks crossings clean
+.PHONY: all netlists test signoff check function bench blocks crossings ratio tolerance clean
 
 all: netlists
 
@@ -43,6 +43,19 @@ blocks: netlists
 crossings: netlists
 	signoff sim crossings/crossings.toml follower open_loop null_loop noise function \
 	  --corner ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high -j 4 --out build/crossings
+
+# optimum-ratio analysis of the model's parameters at every corner, outside CI; recorded in doc/design_notes.rst
+ratio: netlists
+	signoff sim model/model.toml parameters --corner tt,ss_cold,ff_hot -j 2 --out build/ratio/nominal
+	signoff sim model/model.toml main_offset null_offset --corner tt,ss_cold,ff_hot --samples 10 -j 2 \
+	  --out build/ratio/offsets
+	tclsh scripts/ratio.tcl build/ratio
+
+# the convergence trajectory at reltol 1e-4 and 1e-5, outside CI; recorded in doc/design_notes.rst
+tolerance: netlists
+	signoff sim model/model.toml convergence convergence_fine --corner $(CORNER) -j 2 --out build/tolerance
+	tclsh scripts/tolerance.tcl build/tolerance/spec/convergence/$(CORNER)/transistor_cycles.txt \
+	  build/tolerance/spec/convergence_fine/$(CORNER)/transistor_cycles.txt
 
 clean:
 	rm -rf build

@@ -113,3 +113,54 @@ proc model::agreement {first second} {
     }
     return [expr {abs([lindex $first end] - [lindex $second end])}]
 }
+
+# three times the sample standard deviation
+proc model::three_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "$count values, at least 2 needed"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {3.0 * sqrt($squares / ($count - 1))}]
+}
+
+# terms of the optimum-ratio analysis (Dzahini and Ghazlane, section II), all offsets and steps in V:
+# Vos = (a Vos,m + Vos,n)/A'n + dVcn/alpha_n + dVcm/(a alpha_n) with a = alpha_m/alpha_n and A'n = An/alpha_n
+proc model::ratio_terms {alpha_m alpha_n gain main_step null_step main_offset null_offset} {
+    foreach {name value} [list alpha_m $alpha_m alpha_n $alpha_n gain $gain] {
+        if {$value <= 0} {
+            error "$name is not positive"
+        }
+    }
+    set main_step [expr {abs($main_step)}]
+    set null_step [expr {abs($null_step)}]
+    set main_offset [expr {abs($main_offset)}]
+    set null_offset [expr {abs($null_offset)}]
+    set ratio [expr {double($alpha_m) / $alpha_n}]
+    set auxiliary_gain [expr {double($gain) / $alpha_n}]
+    set terms [dict create \
+        ratio $ratio \
+        offset_term [expr {($ratio * $main_offset + $null_offset) / $auxiliary_gain}] \
+        null_injection_term [expr {$null_step / $alpha_n}] \
+        main_injection_term [expr {$main_step / ($ratio * $alpha_n)}]]
+    dict set terms total [expr {[dict get $terms offset_term] + [dict get $terms null_injection_term] \
+        + [dict get $terms main_injection_term]}]
+    if {$null_step > 0 && $main_offset > 0 && $null_offset > 0} {
+        set best_ratio [expr {sqrt($main_step * $null_offset / ($null_step * $main_offset))}]
+        set best_alpha_n [expr {sqrt($gain * $null_step / $null_offset)}]
+        dict set terms best_ratio $best_ratio
+        dict set terms best_alpha_n $best_alpha_n
+        dict set terms best_alpha_m [expr {$best_ratio * $best_alpha_n}]
+        dict set terms best_total [expr {($best_ratio * $main_offset + $null_offset) * $best_alpha_n / $gain \
+            + $null_step / $best_alpha_n + $main_step / ($best_ratio * $best_alpha_n)}]
+    }
+    return $terms
+}

@@ -195,6 +195,22 @@ fails difference_lengths {model::largest_difference {0.01 0.004} {0.01}}
 fails difference_empty {model::largest_difference {} {}}
 fails agreement_lengths {model::agreement {0.01 0.004} {0.01}}
 
+# optimum-ratio terms, known answers
+check three_sigma_known {rounded [model::three_sigma {1 2 3 4 5}]} 4.74342
+check three_sigma_shifted {rounded [model::three_sigma {-4 -3 -2 -1 0}]} 4.74342
+fails three_sigma_one {model::three_sigma {1}}
+set terms [model::ratio_terms 5 10 10000 5e-6 10e-6 1e-3 1e-3]
+check ratio_terms_each {
+    lmap name {ratio offset_term null_injection_term main_injection_term total} {rounded [dict get $terms $name]}
+} {0.5 1.5e-06 1e-06 1e-06 3.5e-06}
+check ratio_terms_optimum {
+    lmap name {best_ratio best_alpha_n best_alpha_m best_total} {rounded [dict get $terms $name]}
+} {0.707107 10 7.07107 3.41421e-06}
+check ratio_terms_signs {
+    rounded [dict get [model::ratio_terms 5 10 10000 -5e-6 -10e-6 -1e-3 1e-3] total]
+} 3.5e-06
+fails ratio_terms_no_gain {model::ratio_terms 5 10 0 5e-6 10e-6 1e-3 1e-3}
+
 # a listed miss is printed and kept, and fails nothing
 set listed {}
 set channel [open [file join $here misses.txt]]
