@@ -83,34 +83,18 @@ set parameter_decks [list \
     sharing [file join $root benches model sharing.spice] \
     phase_b [file join $root benches model phase_b.spice]]
 
-# each deck after its title line, at the command's corner, with the bias reference by its full path
-proc write_block_deck {path source} {
-    global env injection blocks
-    if {![file readable $source]} {
-        fail "no deck $source"
-    }
-    set channel [open $source]
-    set lines [split [read $channel] \n]
-    close $channel
-    set body [join [lrange $lines 1 end] \n]
-    set reference [file join $blocks bias_reference.spice]
-    regsub -line -all {^\.include\s+bias_reference\.spice\s*$} $body ".include $reference" body
-
-    set channel [open $path w]
-    puts $channel "[lindex $lines 0], for the model"
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel ".param injection=$injection"
-    puts $channel $body
-    close $channel
-}
-
 cd $folder
 
 set figures {}
 foreach {name source} $parameter_decks {
     set path [file join $folder parameters_$name.spice]
-    write_block_deck $path $source
+    if {[catch {model::block_deck $source [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] \
+            [dict create injection $injection] [file join $blocks bias_reference.spice]} text]} {
+        fail $text
+    }
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
     set text [run_deck $path]
     set deck_figures [model::figures $text]
     if {$name eq "null_gain"} {

@@ -112,6 +112,29 @@ Transient of the clock generator
    Trapezoidal integration rang at the clock edges with a 10 ns step. The block benches of az_clockgen use
    Gear integration and a 1 ns step.
 
+Model
+-----
+
+Decay of the main loop
+   The phase_b deck first took the per-phase decay from the channel's error and gave 0.65 at tt, against 0.57
+   per cycle in the last cycles of the convergence run (schematic). out follows Cm through the channel's own
+   settling, about 2.4 us, so the error at the end of phase B lags the hold node. The deck now takes the decay
+   of V(cm) - V(cmr) towards the level that an operating point with the stepped injection gives, 0.564 at tt,
+   and the main path catches up during the next phase A.
+
+Hold capacitance through a closed switch
+   Probed at nout with S2 closed, Cn read 53.4 pF at every frequency from 10 Hz to 10 kHz, against 67.3 pF at
+   its own node (null_rate). The null amplifier's output current follows cn through the phase-A loop with a
+   lag, which shows as a negative capacitance. The sharing deck keeps the null amplifier's inputs fixed, reads
+   Cm through S3 with no loop closed, and reads Cn at its own node with S2 open.
+
+Correction slope
+   The correction bench sweeps the whole hold span in about 50 s, so the convergence command takes alpha_m
+   from three points at +-1 mV (correction_slope, 5.093 at tt as the sweep gives). The auxiliary pair
+   compresses away from zero: at the settled level of a 10 mV injection at tt the incremental ratio is 6.3.
+   The model keeps the slope at zero, the ratio of section II of the reference paper, and its first cycles
+   decay more slowly than the transistors' (largest per-cycle difference 453 uV at tt, in cycle 3, by the convergence command).
+
 Simulator tolerance and CPU time
 --------------------------------
 
@@ -145,3 +168,64 @@ gain 106.8 to 119.7 dB, the null loop 89.3 deg or more, the noise estimate 42.3 
 1.7 V, 85 C), and the function bench 1.9 to 2.7 uV. The clock generator's own crossings (dead time 74 to
 135 ns) and the main path's were run on the block benches during design. The hold and resume run waits for the
 sequencer.
+
+Model runs
+----------
+
+The convergence command of the CI sign-off run (signoff run signoff/az_opamp.toml -j 2, schematic) gave these
+figures. Residuals are the mean error of cycle 50 after 10 mV injected.
+
+========================= ======== ======== ========
+Figure                    tt       ss_cold  ff_hot
+========================= ======== ======== ========
+residual, transistors     15.01 uV 12.94 uV 15.82 uV
+residual, model           17.10 uV 14.58 uV 18.69 uV
+agreement                 2.09 uV  1.64 uV  2.87 uV
+largest per-cycle gap     453 uV   1273 uV  362 uV
+alpha_m                   5.093    4.932    4.867
+alpha_n                   8.224    8.375    7.335
+null gain at vhold        79.0 dB  82.6 dB  76.6 dB
+null gain at vhold-100 mV 75.9 dB  75.9 dB  74.4 dB
+dV_cm                     0.017 uV 0.008 uV 0.030 uV
+dV_cn                     -4.61 uV -3.15 uV -6.51 uV
+share_m                   3.92e-4  3.66e-4  4.32e-4
+share_n                   5.91e-4  5.52e-4  6.50e-4
+raw offset, main          -3.76 uV -1.62 uV -9.30 uV
+raw offset, null          19.9 uV  20.4 uV  13.7 uV
+decay_a                   0.520    0.523    0.475
+decay_b                   0.564    0.597    0.520
+========================= ======== ======== ========
+
+The largest per-cycle gap falls in the first cycles (cycle 3 at tt, cycle 1 at ss_cold), where the model's
+linear correction decays more slowly than the transistors' (see Correction slope above).
+
+make ratio gave the terms of the optimum-ratio analysis of section II of the reference paper (schematic, raw
+offsets as three sigma of ten fixed-seed mismatch samples, A_n at vhold).
+
+============================ ======== ======== ========
+Term                         tt       ss_cold  ff_hot
+============================ ======== ======== ========
+Vos,m (3 sigma)              1.337 mV 1.315 mV 1.398 mV
+Vos,n (3 sigma)              1.074 mV 1.030 mV 1.129 mV
+(a Vos,m + Vos,n)/A'_n       1.753 uV 1.122 uV 2.231 uV
+dVcn/alpha_n                 0.560 uV 0.376 uV 0.888 uV
+dVcm/(a alpha_n)             0.003 uV 0.002 uV 0.006 uV
+sum, chosen ratios           2.316 uV 1.499 uV 3.125 uV
+optimum alpha_m/alpha_n      0.054    0.045    0.061
+optimum alpha_n              6.19     6.41     6.25
+optimum alpha_m              0.33     0.29     0.38
+sum at the optimum           1.589 uV 1.037 uV 2.243 uV
+============================ ======== ======== ========
+
+The chosen ratios (alpha_m near 5, alpha_n near 8) stay, because an alpha_m near 0.3 would need an auxiliary
+pair three times stronger than the primary pair, and the optimum gains under 1 uV at every corner.
+
+make tolerance at tt gave the same trajectory at reltol 1e-4 and 1e-5 (schematic): the largest per-cycle
+difference was 0.02 uV, in cycle 6, and the residuals differed by 0.008 uV. The cycle means are written with six
+significant digits, which resolves 0.01 uV in cycle 1 and less later.
+
+The planted fault main_aux_tail (M14 of az_core at W=1.3, nf=1) was run by the same sign-off run. It moves
+alpha_m from 5.09 to 21.9 at tt (22.2 at ss_cold, 19.4 at ff_hot) and the model's residual from 17.1 to 56.3 uV
+(51.2 and 60.8 uV). The correction range falls to 5.1 mV (correction, tt, run during design), so the transistors
+cannot null the 10 mV and leave 4845, 5680 and 3960 uV, and agreement reads 4788, 5629 and 3900 uV, which fails
+model_agreement at every corner.

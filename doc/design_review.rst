@@ -54,9 +54,10 @@ and are handled the same way.
    * - R6
      - Charge on nout moves between Cn and Cm each phase and leaves 30 to 75 uV after a 10 mV injection.
      - high
-     - C_nout/Cm at most 1e-3 with S2 and S3 beside the null output; the model, when built, carries the ratio.
-     - convergence at every corner (rows nulling_overshoot and, once the model exists, model_agreement);
-       null_rate in make blocks prints the nout capacitance.
+     - C_nout/Cm at most 1e-3 with S2 and S3 beside the null output; the model carries the sharing ratio
+       of each hold.
+     - convergence at every corner (rows nulling_overshoot and model_agreement), whose sharing deck prints
+       the nout capacitance and both ratios; null_rate in make blocks prints the nout capacitance.
    * - R7
      - 50 uA of load current through 2 Ohm of reference shifts the output by 100 uV input-referred.
      - medium

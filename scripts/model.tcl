@@ -8,6 +8,28 @@ namespace eval model {
     }
 }
 
+# a parameter deck after its title line, with the given includes and parameters, and the bias reference by its
+# full path, because the deck is run from another folder
+proc model::block_deck {source includes parameters reference} {
+    if {![file readable $source]} {
+        error "no deck $source"
+    }
+    set channel [open $source]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body [join [lrange $lines 1 end] \n]
+    regsub -line -all {^\.include\s+bias_reference\.spice\s*$} $body ".include $reference" body
+
+    set text "[lindex $lines 0], for the model\n"
+    foreach path $includes {
+        append text ".include $path\n"
+    }
+    dict for {name value} $parameters {
+        append text ".param $name=$value\n"
+    }
+    return $text$body
+}
+
 # figures printed by a deck as "name = number"; a name printed twice keeps its last value
 proc model::figures {text} {
     set figures {}

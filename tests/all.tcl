@@ -195,6 +195,40 @@ fails difference_lengths {model::largest_difference {0.01 0.004} {0.01}}
 fails difference_empty {model::largest_difference {} {}}
 fails agreement_lengths {model::agreement {0.01 0.004} {0.01}}
 
+# the model's own parameter decks on ideal stand-ins for the leaf cells, with known answers
+proc stand_in_figures {deck} {
+    global root cases model_build
+    set text [model::block_deck [file join $root benches model $deck] [list [file join $cases stand_in_cells.spice]] \
+        [dict create vdd 1.8 vcm 0.9 injection 10e-3] [file join $root benches blocks bias_reference.spice]]
+    set path [file join $model_build stand_in_$deck]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    set log [exec sh -c "cd [list $model_build] && ngspice -b [list $path] 2>&1"]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "ngspice: $line"
+        }
+    }
+    return [model::figures $log]
+}
+
+proc stand_in_figure {deck names {digits 4}} {
+    set figures [stand_in_figures $deck]
+    return [lmap name $names {format %.${digits}g [dict get $figures $name]}]
+}
+
+check correction_slope_known {stand_in_figure correction_slope.spice alpha_m} 5
+check sharing_known {stand_in_figure sharing.spice {c_nout_ff cm_pf cn_pf share_m share_n}} \
+    {40 100 50 0.0003998 0.0007994}
+# S3 closes at 12.0005 us and the decay is read at 21.89 us: exp(-30 uS x 9.8895 us/(5 x 100 pF)) = 0.552
+check phase_b_known {stand_in_figure phase_b.spice {decay_b hold_step_mv} 3} {0.552 -5}
+check block_deck_reference {
+    regexp -line {^\.include \S+/benches/blocks/bias_reference\.spice$} \
+        [model::block_deck [file join $root benches blocks null_gain.spice] {} {} /x/benches/blocks/bias_reference.spice]
+} 1
+fails block_deck_missing {model::block_deck [file join $cases no_such_deck.spice] {} {} x}
+
 # optimum-ratio terms, known answers
 check three_sigma_known {rounded [model::three_sigma {1 2 3 4 5}]} 4.74342
 check three_sigma_shifted {rounded [model::three_sigma {-4 -3 -2 -1 0}]} 4.74342

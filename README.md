@@ -30,14 +30,14 @@ Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS opera
 
 ## Results
 
-Every figure below comes from one run of `make check` (signoff run signoff/az_opamp.toml) on the schematic
-netlists built from xschem/, with the sky130A models at each corner; no layout is drawn yet. Offsets are the worst
-of five fixed-seed mismatch samples at each corner.
+Every figure below comes from one run of `signoff run signoff/az_opamp.toml -j 2`, the sign-off step of `make
+check`, on the schematic netlists built from xschem/, with the sky130A models at each corner; no layout is drawn
+yet. Offsets are the worst of five fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 3.3 uV | 2.7 uV | 3.9 uV |
-| channel error with a 5 mV bridge signal | at most 100 uV | 2.2 uV | 1.8 uV | 2.8 uV |
+| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 2.9 uV | 2.3 uV | 3.5 uV |
+| channel error with a 5 mV bridge signal | at most 100 uV | 1.6 uV | 1.3 uV | 2.2 uV |
 | open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 114.5 dB | 119.7 dB | 106.8 dB |
 | follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz | 7.33 MHz | 8.83 MHz | 6.75 MHz |
 | follower phase margin | at least 55 deg | 69.7 deg | 76.7 deg | 61.7 deg |
@@ -45,12 +45,14 @@ of five fixed-seed mismatch samples at each corner.
 | supply current, clock running | at most 1.1 mA at tt | 0.391 mA | | |
 | phase margin of the null amplifier's own loop | at least 55 deg | 89.5 deg | 89.5 deg | 89.4 deg |
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
+| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 2.09 uV | 1.64 uV | 2.87 uV |
 
 The follower keeps 5.91 MHz and 75.6 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
 corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the
 main path's .noise at 10 kHz to the null amplifier's sampled noise folded by the noise bandwidths of both nulling
-loops over the clock rate. The rows of the drawn core, the model, the sequencer and its flow are not built yet
-and stand in signoff/pending.
+loops over the clock rate. In the model row the transistors leave 15.0, 12.9 and 15.8 uV and the real-number
+model (doc/model.rst) 17.1, 14.6 and 18.7 uV. The rows of the drawn core, the sequencer and its flow are not
+built yet and stand in signoff/pending.
 
 ## Ports
 
@@ -74,12 +76,14 @@ and then the project's own tests:
 
     make check
 
-Two longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
-the block benches of every leaf cell at the three corners, and `make crossings` runs the short whole-amplifier
-benches at the crossings of the supply, temperature and passive ranges.
+Four longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
+the block benches of every leaf cell at the three corners, `make crossings` runs the short whole-amplifier
+benches at the crossings of the supply, temperature and passive ranges, `make ratio` prints the optimum-ratio
+analysis from the model's parameter decks at the three corners, and `make tolerance` compares the convergence
+trajectory at reltol 1e-4 and 1e-5 (at CORNER, tt unless given).
 
-The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem and the
-sky130A kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
+The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem, Icarus
+Verilog 13 and the sky130A kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
 built is listed in signoff/pending, which every run prints.
 
 ## Layout of the repository
@@ -88,9 +92,10 @@ built is listed in signoff/pending, which every run prints.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
 | spice/ | az_opamp.spice, the top level above the leaf cells |
-| benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches |
+| benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches, benches/model/ the model's own parameter decks |
+| model/ | the real-number model of the nulling, its convergence testbench and the configuration of its runs outside CI |
 | blocks/, crossings/ | configurations of the block benches and of the crossings, run outside CI |
 | scripts/ | Tcl used by the benches |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | own tests, cases and planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes and the model's reference |
