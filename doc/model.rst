@@ -63,16 +63,16 @@ run.
 =================== ================================================================= ===========================
 Name                Meaning                                                           Deck
 =================== ================================================================= ===========================
-alpha_m             gm of the main primary pair over its auxiliary pair, slope at zero benches/model/correction_slope.spice
-alpha_n             the same ratio of the null amplifier, from its settled phase A     benches/blocks/null_injection.spice
+alpha_m             gm of the main primary pair over its auxiliary pair, at zero      benches/model/correction_slope.spice
+alpha_n             the same ratio of the null amplifier, from its settled phase A    benches/blocks/null_injection.spice
 null_gain_L_db      open-loop gain of the null amplifier with nout at vhold + L mV,   benches/blocks/null_gain.spice
                     L from m100 to p100 in steps of 25
 injection_m_uv      step of V_cm when p2 falls, at the supply's swing                 benches/blocks/injection.spice
 injection_n_uv      step of V_cn when p1 falls                                        benches/blocks/null_injection.spice
 share_m, share_n    C_nout/(C_nout + C), C the hold capacitance of Cm and of Cn       benches/model/sharing.spice
 offset_m_uv         raw offset of the main path, hold nodes at vhold                  benches/blocks/main_offset.spice
-offset_n_uv         raw offset of the null amplifier, auxiliary pair balanced          benches/blocks/null_offset.spice
-decay_a             per-phase decay of V_cn after a 1 mV step, fourth phase A          benches/blocks/null_phase_a.spice
+offset_n_uv         raw offset of the null amplifier, auxiliary pair balanced         benches/blocks/null_offset.spice
+decay_a             per-phase decay of V_cn after a 1 mV step, fourth phase A         benches/blocks/null_phase_a.spice
 decay_b             per-phase decay of V_cm after a 1 mV step, at the settled level    benches/model/phase_b.spice
                     of a 10 mV injection
 =================== ================================================================= ===========================
