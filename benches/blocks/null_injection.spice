@@ -1,6 +1,6 @@
 injection of s2 and s2 dummy on the hold capacitors when p1 falls
 .include bias_reference.spice
-.options reltol=1e-6 vntol=1e-10 abstol=1e-14 chgtol=1e-18 method=gear
+.options reltol=1e-6 vntol=1e-10 abstol=1e-12 chgtol=1e-16 method=gear
 vdd vdd 0 {vdd}
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
