@@ -4,7 +4,7 @@ CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check function bench blocks crossings ratio tolerance clean
+.PHONY: all netlists test signoff check function bench blocks crossings ratio tolerance clean plots
 
 all: netlists
 
@@ -59,3 +59,8 @@ tolerance: netlists
 
 clean:
 	rm -rf build
+
+# datasheet plots, outside CI; needs gnuplot
+plots: netlists
+	signoff sim signoff/az_opamp.toml follower noise convergence --corner tt -j 3 --out build/plots
+	tclsh scripts/plots.tcl

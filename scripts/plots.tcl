@@ -50,14 +50,15 @@ plot '$noise' using 1:(\$2*1e9) with lines lw 2 title 'main path, loops held'
 "
 
 # nulling of an injected 10 mV, transistors and model, at tt
-set trajectory [data_file convergence tt trajectory.txt]
+set transistors [data_file convergence tt transistor_cycles.txt]
+set model [data_file convergence tt model_cycles.txt]
 gnuplot "$common
 set output '[file join $root doc convergence.png]'
 set logscale y
 set format y '10^{%L}'
 set xlabel 'clock period'
 set ylabel 'offset magnitude (V)'
-plot '$trajectory' using 1:(abs(\$2)) with linespoints lw 2 title 'transistors', \\
-     '$trajectory' using 1:(abs(\$3)) with linespoints lw 2 title 'model'
+plot '$transistors' using 2:(abs(\$3)) with linespoints lw 2 title 'transistors', \\
+     '$model' using 2:(abs(\$3)) with linespoints lw 2 title 'model'
 "
 puts "plots: doc/follower_loop.png doc/main_noise.png doc/convergence.png"
