@@ -4,9 +4,9 @@ CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check function bench blocks crossings clean
+.PHONY: all netlists logic sequencer-cells test signoff check function bench blocks crossings clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -17,10 +17,29 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
+# the sequencer through the stock flow, and its routed netlist at transistor level
+LOGIC_SOURCES := rtl/az_sequencer.sv flow/config.mk flow/az_sequencer.sdc scripts/flow.tcl scripts/sequencer.tcl
+
+logic: build/logic/az_sequencer.spice
+
+build/logic/az_sequencer.spice: $(LOGIC_SOURCES)
+	tclsh scripts/flow.tcl
+
+# the routed sequencer at transistor level from power-up, outside CI
+SEQUENCER_CELLS := build/logic/cells
+
+sequencer-cells: logic
+	@mkdir -p $(SEQUENCER_CELLS)
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(SEQUENCER_CELLS)/.spiceinit
+	printf '.lib %s tt\n.include %s\n' $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(SEQUENCER_CELLS)/kit.spice
+	cd $(SEQUENCER_CELLS) && ngspice -b ../../../tb/az_sequencer_cells.spice > run.log 2>&1 || { cat run.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ = ' $(SEQUENCER_CELLS)/run.log
+
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: signoff test

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
+source [file join $root scripts sequencer.tcl]
 
 set passed 0
 set failed 0
@@ -94,6 +95,49 @@ check pulses_known {deck_figure runt_count.spice {pulse_count runt_count overlap
 check overlap_rising {deck_figure overlap_rising.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
 check overlap_falling {deck_figure overlap_falling.spice {pulse_count runt_count overlap_v}} {4 0 1.2}
 fails overlap_missing {deck_figure overlap_missing.spice {pulse_count runt_count overlap_v}}
+
+# figures of the logic bench and the reset test
+proc case_text {name} {
+    global cases
+    return [sequencer::read_text [file join $cases $name]]
+}
+check bench_pass {sequencer::count [case_text logic_bench_pass.txt] failures} 0
+check bench_three {sequencer::count [case_text logic_bench_three.txt] failures} 3
+check reset_one {sequencer::count [case_text reset_test_one.txt] unknown_outputs} 1
+fails bench_other_figure {sequencer::count [case_text reset_test_one.txt] failures}
+fails bench_unfinished {sequencer::count [case_text logic_bench_unfinished.txt] failures}
+fails bench_twice {sequencer::count [case_text logic_bench_twice.txt] failures}
+fails bench_garbled {sequencer::count [case_text logic_bench_garbled.txt] failures}
+fails bench_missing {case_text no_such_log.txt}
+
+# slack of one corner, from seconds to ns
+proc slack_ns {name} {
+    set slack [sequencer::slack [case_text $name] 20000.0]
+    return [list [rounded [dict get $slack setup]] [rounded [dict get $slack hold]]]
+}
+check slack_slow {slack_ns corner_slack_slow.txt} {46.9335 0.82956}
+check slack_negative {slack_ns corner_slack_negative.txt} {1.25 -0.035}
+fails slack_missing {slack_ns corner_slack_missing.txt}
+fails slack_unconstrained {slack_ns corner_slack_unconstrained.txt}
+fails slack_garbled {slack_ns corner_slack_garbled.txt}
+
+# routing violations after the last iteration, in either order
+check route_falling {sequencer::route_violations [case_text route_falling_log.txt] [case_text route_falling.json]} 0
+check route_rising {sequencer::route_violations [case_text route_rising_log.txt] [case_text route_rising.json]} 4
+fails route_disagree {sequencer::route_violations [case_text route_falling_log.txt] [case_text route_rising.json]}
+fails route_no_count {sequencer::route_violations [case_text route_no_count_log.txt] [case_text route_falling.json]}
+fails route_no_total {sequencer::route_violations [case_text route_falling_log.txt] [case_text route_no_total.json]}
+
+# routed CDL to the subcircuit of the transistor-level benches
+set small_cells [sequencer::cells [case_text cells_small.spice]]
+check cells_ports {dict get $small_cells sky130_fd_sc_hd__dfrtp_1} 8
+check cdl_small {sequencer::cdl_to_spice [case_text sequencer_small.cdl] $small_cells} [case_text sequencer_small.spice]
+fails cdl_ports {sequencer::cdl_to_spice [case_text sequencer_ports.cdl] $small_cells}
+fails cdl_unknown_cell {sequencer::cdl_to_spice [case_text sequencer_unknown_cell.cdl] $small_cells}
+fails cdl_pin_count {sequencer::cdl_to_spice [case_text sequencer_pin_count.cdl] $small_cells}
+fails cdl_collision {sequencer::cdl_to_spice [case_text sequencer_collision.cdl] $small_cells}
+fails cdl_two {sequencer::cdl_to_spice [case_text sequencer_two.cdl] $small_cells}
+fails cells_empty {sequencer::cells [case_text cycles_four.txt]}
 
 # a listed miss is printed and kept, and fails nothing
 set listed {}

@@ -1,0 +1,281 @@
+`timescale 1ns / 1ps
+
+module az_opamp_model (
+    input  logic clk,        // phase A while high
+    input  logic en,
+    input  logic preset,
+    input  real  injection,  // V, bench source in series with the main non-inverting input
+    output real  offset      // V, input-referred error of the gain-of-100 channel, per clock period
+);
+
+    // the clock generator takes en in the dead time after each clk edge
+    localparam real DEAD_TIME_NS = 100.0;
+    localparam int GAIN_POINTS = 9;
+    localparam real GAIN_STEP = 25e-3;
+
+    typedef enum logic [1:0] {HOLD, PHASE_A, PHASE_B} phase_t;
+
+    // parameters, from the file named by +model_parameters
+    real alpha_m, alpha_n;
+    real null_gain_db [GAIN_POINTS];
+    real injection_m, injection_n;
+    real share_m, share_n;
+    real offset_m, offset_n;
+    real decay_a, decay_b;
+
+    // hold nodes against their dummies, and nout, all relative to vhold
+    real vcm, vcn, nout;
+    phase_t phase;
+    real first_half;
+
+    // parameter file
+
+    localparam int PARAMETER_COUNT = 19;
+    string parameter_names [PARAMETER_COUNT] = '{
+        "alpha_m", "alpha_n",
+        "null_gain_m100_db", "null_gain_m75_db", "null_gain_m50_db", "null_gain_m25_db", "null_gain_0_db",
+        "null_gain_p25_db", "null_gain_p50_db", "null_gain_p75_db", "null_gain_p100_db",
+        "injection_m_uv", "injection_n_uv", "share_m", "share_n", "offset_m_uv", "offset_n_uv",
+        "decay_a", "decay_b"};
+
+    real values [PARAMETER_COUNT];
+    bit given [PARAMETER_COUNT];
+
+    function automatic int parameter_index(string name);
+        for (int i = 0; i < PARAMETER_COUNT; i++)
+            if (parameter_names[i] == name) return i;
+        return -1;
+    endfunction
+
+    function automatic bit is_blank(string line);
+        for (int i = 0; i < line.len(); i++)
+            if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return 0;
+        return 1;
+    endfunction
+
+    task automatic read_parameters();
+        string path, line, name, rest;
+        real value;
+        int file, count, index, number;
+
+        if (!$value$plusargs("model_parameters=%s", path))
+            $fatal(1, "az_opamp_model: no +model_parameters=PATH");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "az_opamp_model: cannot open %s", path);
+
+        number = 0;
+        while ($fgets(line, file) > 0) begin
+            number++;
+            if (is_blank(line) || line[0] == "#") continue;
+            name = "";
+            rest = "";
+            count = $sscanf(line, "%s %f %s", name, value, rest);
+            if (count != 2)
+                $fatal(1, "az_opamp_model: %s line %0d is not 'name value': %s", path, number, line);
+            if (value != value || value - value != 0.0)
+                $fatal(1, "az_opamp_model: %s line %0d has no finite value: %s", path, number, line);
+            index = parameter_index(name);
+            if (index < 0)
+                $fatal(1, "az_opamp_model: %s line %0d names an unknown parameter %s", path, number, name);
+            if (given[index])
+                $fatal(1, "az_opamp_model: %s line %0d repeats %s", path, number, name);
+            values[index] = value;
+            given[index] = 1;
+        end
+        $fclose(file);
+
+        for (int i = 0; i < PARAMETER_COUNT; i++)
+            if (!given[i])
+                $fatal(1, "az_opamp_model: %s lacks %s", path, parameter_names[i]);
+
+        alpha_m = values[0];
+        alpha_n = values[1];
+        for (int i = 0; i < GAIN_POINTS; i++)
+            null_gain_db[i] = values[2 + i];
+        injection_m = 1e-6 * values[11];
+        injection_n = 1e-6 * values[12];
+        share_m = values[13];
+        share_n = values[14];
+        offset_m = 1e-6 * values[15];
+        offset_n = 1e-6 * values[16];
+        decay_a = values[17];
+        decay_b = values[18];
+
+        if (alpha_m <= 0.0 || alpha_n <= 0.0)
+            $fatal(1, "az_opamp_model: %s gives a ratio alpha that is not positive", path);
+        for (int i = 0; i < GAIN_POINTS; i++)
+            if (null_gain_db[i] <= 0.0)
+                $fatal(1, "az_opamp_model: %s gives a null gain of %g dB", path, null_gain_db[i]);
+        if (share_m < 0.0 || share_m >= 1.0 || share_n < 0.0 || share_n >= 1.0)
+            $fatal(1, "az_opamp_model: %s gives a sharing ratio outside 0 to 1", path);
+        if (decay_a < 0.0 || decay_a >= 1.0 || decay_b < 0.0 || decay_b >= 1.0)
+            $fatal(1, "az_opamp_model: %s gives a per-phase decay outside 0 to 1", path);
+    endtask
+
+    // null amplifier, static transfer over its output span
+
+    function automatic real knot(int i);
+        return GAIN_STEP * (i - (GAIN_POINTS - 1) / 2);
+    endfunction
+
+    // 1/A, linear between the measured levels and constant beyond the ends
+    function automatic real inverse_gain(real level);
+        int i;
+        if (level <= knot(0)) return 10.0 ** (-null_gain_db[0] / 20.0);
+        if (level >= knot(GAIN_POINTS - 1)) return 10.0 ** (-null_gain_db[GAIN_POINTS - 1] / 20.0);
+        i = 0;
+        while (level > knot(i + 1)) i++;
+        return 10.0 ** (-null_gain_db[i] / 20.0)
+            + (10.0 ** (-null_gain_db[i + 1] / 20.0) - 10.0 ** (-null_gain_db[i] / 20.0))
+            * (level - knot(i)) / GAIN_STEP;
+    endfunction
+
+    // input that holds nout at level: the integral of 1/A from 0, exact by trapezoids since 1/A is linear
+    // within each segment
+    function automatic real null_input(real level);
+        real low, high, from, to, sum;
+        low = level < 0.0 ? level : 0.0;
+        high = level < 0.0 ? 0.0 : level;
+        sum = 0.0;
+        for (int i = -1; i < GAIN_POINTS; i++) begin
+            from = i < 0 ? low : knot(i);
+            to = i == GAIN_POINTS - 1 ? high : knot(i + 1);
+            if (from < low) from = low;
+            if (to > high) to = high;
+            if (to > from)
+                sum += (to - from) * (inverse_gain(from) + inverse_gain(to)) / 2;
+        end
+        return level < 0.0 ? -sum : sum;
+    endfunction
+
+    // nout for a given input, held within the measured span
+    function automatic real null_output(real input_voltage);
+        real low, high, middle;
+        low = -GAIN_STEP * (GAIN_POINTS - 1) / 2;
+        high = -low;
+        if (input_voltage <= null_input(low)) return low;
+        if (input_voltage >= null_input(high)) return high;
+        repeat (100) begin
+            middle = (low + high) / 2;
+            if (null_input(middle) < input_voltage) low = middle;
+            else high = middle;
+        end
+        return (low + high) / 2;
+    endfunction
+
+    // loops
+
+    function automatic real main_error(real hold);
+        return injection + offset_m + hold / alpha_m;
+    endfunction
+
+    function automatic real null_error(real hold);
+        return offset_n - hold / alpha_n;
+    endfunction
+
+    // phase A settles where nout on Cn equals the null amplifier's own output: null_input(v) = null_error(v)
+    function automatic real phase_a_target();
+        real low, high, middle;
+        low = -1.0;
+        high = 1.0;
+        repeat (100) begin
+            middle = (low + high) / 2;
+            if (null_input(middle) < null_error(middle)) low = middle;
+            else high = middle;
+        end
+        return (low + high) / 2;
+    endfunction
+
+    // phase B settles where the null amplifier senses -main_error: null_input(v) = null_error(vcn) - main_error(v)
+    function automatic real phase_b_target();
+        real low, high, middle;
+        low = -1.0;
+        high = 1.0;
+        repeat (100) begin
+            middle = (low + high) / 2;
+            if (null_input(middle) + main_error(middle) < null_error(vcn)) low = middle;
+            else high = middle;
+        end
+        return (low + high) / 2;
+    endfunction
+
+    // mean of an exponential settling over one phase, as a share of its start
+    function automatic real settling_mean(real decay);
+        if (decay <= 0.0) return 0.0;
+        return (1.0 - decay) / -$ln(decay);
+    endfunction
+
+    // each phase in turn: its start, then its end and its mean error
+
+    task automatic start_phase(phase_t next);
+        phase = next;
+        if (phase == PHASE_A)
+            vcn += share_n * (nout - vcn);
+        else if (phase == PHASE_B)
+            vcm += share_m * (nout - vcm);
+    endtask
+
+    task automatic finish_phase(output real mean);
+        real target, start_error, target_error;
+        case (phase)
+            PHASE_A: begin
+                mean = main_error(vcm);
+                target = phase_a_target();
+                vcn = target + decay_a * (vcn - target);
+                nout = vcn;
+                vcn += injection_n;
+            end
+            PHASE_B: begin
+                start_error = main_error(vcm);
+                target = phase_b_target();
+                target_error = main_error(target);
+                mean = target_error + (start_error - target_error) * settling_mean(decay_b);
+                vcm = target + decay_b * (vcm - target);
+                nout = vcm;
+                vcm += injection_m;
+            end
+            default: begin
+                mean = main_error(vcm);
+                nout = null_output(null_error(vcn));
+            end
+        endcase
+    endtask
+
+    task automatic tie_holds();
+        vcm = 0.0;
+        vcn = 0.0;
+        nout = null_output(null_error(vcn));
+    endtask
+
+    initial begin
+        read_parameters();
+        phase = HOLD;
+        first_half = 0.0;
+        tie_holds();
+        offset = main_error(vcm);
+    end
+
+    always @(posedge preset) begin
+        phase = HOLD;
+        tie_holds();
+    end
+
+    always @(clk) begin : phases
+        real mean;
+        logic rising;
+        rising = clk;
+        #(DEAD_TIME_NS);
+        finish_phase(mean);
+        if (preset) tie_holds();
+        if (rising) begin
+            if (!preset) offset = (first_half + mean) / 2;
+            else offset = main_error(vcm);
+        end else
+            first_half = mean;
+        if (preset || !en) start_phase(HOLD);
+        else if (rising) start_phase(PHASE_A);
+        else start_phase(PHASE_B);
+    end
+
+endmodule

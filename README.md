@@ -49,8 +49,14 @@ of five fixed-seed mismatch samples at each corner.
 The follower keeps 5.91 MHz and 75.6 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
 corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the
 main path's .noise at 10 kHz to the null amplifier's sampled noise folded by the noise bandwidths of both nulling
-loops over the clock rate. The rows of the drawn core, the model, the sequencer and its flow are not built yet
-and stand in signoff/pending.
+loops over the clock rate. The rows of the drawn core and the model are not built yet and stand in
+signoff/pending.
+
+The sequencer az_sequencer, which drives preset and en from the power-on reset, is described with its own
+figures in doc/sequencer.rst. Its logic bench and reset test in Icarus give no failed check and no unknown
+output on the RTL and on the routed gates, and the routed block has 46.93 ns of setup slack and 0.83 ns of hold
+slack at the slow corner, 48.76 ns and 0.090 ns at the fast corner with the 5% derate, and no routing violation
+(`signoff sim signoff/az_opamp.toml logic` and `... flow`).
 
 ## Ports
 
@@ -62,6 +68,7 @@ and stand in signoff/pending.
 | ibias | input | 10 uA bias reference, sunk from the pin |
 | clk | input | 50 kHz nulling clock, phase A while high |
 | en | input | high lets the phases run; low holds both loops, every hold switch open |
+| preset | input | high after power-up: the four hold nodes are tied to vhold and the loops are open; low before en rises |
 
 ## Use
 
@@ -78,8 +85,13 @@ Two longer runs stay outside CI, and their results are recorded in doc/design_no
 the block benches of every leaf cell at the three corners, and `make crossings` runs the short whole-amplifier
 benches at the crossings of the supply, temperature and passive ranges.
 
+`make logic` (part of `make all` and of `make check`) runs the sequencer through the stock OpenROAD flow on
+sky130hd into build/flow and writes its routed netlist at transistor level to build/logic/az_sequencer.spice.
+`make sequencer-cells` runs that netlist from power-up in ngspice outside CI.
+
 The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem and the
-sky130A kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
+sky130A kit under $PDK_ROOT, and for the sequencer Icarus Verilog, OpenROAD and Yosys with the stock flow under
+$FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
 built is listed in signoff/pending, which every run prints.
 
 ## Layout of the repository
@@ -90,7 +102,11 @@ built is listed in signoff/pending, which every run prints.
 | spice/ | az_opamp.spice, the top level above the leaf cells |
 | benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches |
 | blocks/, crossings/ | configurations of the block benches and of the crossings, run outside CI |
-| scripts/ | Tcl used by the benches |
+| rtl/ | the sequencer az_sequencer |
+| tb/ | the sequencer's testbench, reset test and transistor-level deck |
+| model/ | the real-number model of the amplifier |
+| flow/ | configuration and constraints of the sequencer's OpenROAD flow |
+| scripts/ | Tcl used by the benches and the flow |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | own tests, cases and planted faults |
 | doc/ | datasheet, design review and design notes |
