@@ -55,6 +55,12 @@ loops over the clock rate. In the model row the transistors leave 15.0, 12.9 and
 model (doc/model.rst) 17.1, 14.6 and 18.7 uV. The rows of the drawn core, the sequencer and its flow are not
 built yet and stand in signoff/pending.
 
+The sequencer az_sequencer, which drives preset and en from the power-on reset, is described with its own
+figures in doc/sequencer.rst. Its logic bench and reset test in Icarus give no failed check and no unknown
+output on the RTL and on the routed gates, and the routed block has 46.93 ns of setup slack and 0.83 ns of hold
+slack at the slow corner, 48.76 ns and 0.090 ns at the fast corner with the 5% derate, and no routing violation
+(`signoff sim signoff/az_opamp.toml logic` and `... flow`).
+
 ## Ports
 
 | Port | Direction | Function |
@@ -84,8 +90,13 @@ benches at the crossings of the supply, temperature and passive ranges, `make ra
 analysis from the model's parameter decks at the three corners, and `make tolerance` compares the convergence
 trajectory at reltol 1e-4 and 1e-5 (at CORNER, tt unless given).
 
-The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem, Icarus
-Verilog 13 and the sky130A kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
+`make logic` (part of `make all` and of `make check`) runs the sequencer through the stock OpenROAD flow on
+sky130hd into build/flow and writes its routed netlist at transistor level to build/logic/az_sequencer.spice.
+`make sequencer-cells` runs that netlist from power-up in ngspice outside CI.
+
+The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem and the
+sky130A kit under $PDK_ROOT, and for the sequencer Icarus Verilog, OpenROAD and Yosys with the stock flow under
+$FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
 built is listed in signoff/pending, which every run prints.
 
 ## Layout of the repository
@@ -97,7 +108,11 @@ built is listed in signoff/pending, which every run prints.
 | benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches, benches/model/ the model's own parameter decks |
 | model/ | the real-number model of the nulling, its convergence testbench and the configuration of its runs outside CI |
 | blocks/, crossings/ | configurations of the block benches and of the crossings, run outside CI |
-| scripts/ | Tcl used by the benches |
+| rtl/ | the sequencer az_sequencer |
+| tb/ | the sequencer's testbench, reset test and transistor-level deck |
+| model/ | the real-number model of the amplifier |
+| flow/ | configuration and constraints of the sequencer's OpenROAD flow |
+| scripts/ | Tcl used by the benches and the flow |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | own tests, cases and planted faults |
 | doc/ | datasheet, design review, design notes and the model's reference |
