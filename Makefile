@@ -20,10 +20,18 @@ build/xschem/%.spice: xschem/%.sch
 # the sequencer through the stock flow, and its routed netlist at transistor level
 LOGIC_SOURCES := rtl/az_sequencer.sv flow/config.mk flow/az_sequencer.sdc scripts/flow.tcl scripts/sequencer.tcl
 
-logic: build/logic/az_sequencer.spice
+SEQUENCER_GATES := build/flow/results/sky130hd/az_sequencer/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+logic: build/logic/az_sequencer.spice build/logic/az_sequencer_cosim.vvp
 
 build/logic/az_sequencer.spice: $(LOGIC_SOURCES)
 	tclsh scripts/flow.tcl
+
+# the routed gates for d_cosim in the function bench
+build/logic/az_sequencer_cosim.vvp: build/logic/az_sequencer.spice tb/az_sequencer_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s az_sequencer_cosim -o $@ tb/az_sequencer_cosim.sv \
+	  $(SEQUENCER_GATES) $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 # the routed sequencer at transistor level from power-up, outside CI
 SEQUENCER_CELLS := build/logic/cells
@@ -44,7 +52,7 @@ signoff: netlists logic
 
 check: signoff test
 
-function: netlists
+function: netlists logic
 	signoff sim signoff/az_opamp.toml function --corner $(CORNER)
 
 bench: netlists

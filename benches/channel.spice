@@ -1,6 +1,6 @@
-* channel around the amplifier: supply, reference, bridge, gain of 100, load, bias, clock and sequence
-* the including deck sets .param signal, enable_at and settled (0 for power-up, 1 for a bench started from its
-* operating point with the loops held)
+* channel around the amplifier: supply, reference, bridge, gain of 100, load, bias and clock; the including deck
+* sets .param signal and settled (0 for power-up, 1 for a bench started from its operating point with the loops
+* held) and drives preset and en (benches/sequence.spice or benches/sequencer.spice)
 
 * supply and mid-supply reference, ramped together from power-up
 vsupply vdd 0 pwl(0 {settled*vdd} 5u {vdd})
@@ -24,12 +24,6 @@ rsource ibias 0 20meg
 * clock, 50 kHz, high (phase A) first at 10 us
 vclock clocksource 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
 rclock clocksource clk 1k
-
-* sequence as the sequencer gives it: preset from power-up until a rising edge one period before en
-vpresetsource presetsource 0 pwl(0 {settled*vdd} 5u {vdd} {enable_at-20u} {vdd} {enable_at-20u+1n} 0)
-rpreset presetsource preset 1k
-venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
-renable enablesource en 1k
 
 * a step of at most 5 ns through 250 ns after every clk edge, where the dead time and both phase edges fall:
 * the corners of this source are breakpoints 12.5 ns apart, and the simulator restarts at a tenth of that after

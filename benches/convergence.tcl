@@ -150,6 +150,7 @@ proc write_deck {path control} {
     puts $channel ".param enable_at=110.002u"
     puts $channel ".param settled=1"
     puts $channel ".include [file join $root benches channel.spice]"
+    puts $channel ".include [file join $root benches sequence.spice]"
     puts $channel $control
     close $channel
 }

@@ -1,13 +1,13 @@
-gain-of-100 channel with a 5 mV bridge signal after 50 nulling cycles from power-up
+gain-of-100 channel with a 5 mV bridge signal after 50 nulling cycles from power-up, sequenced by az_sequencer
 .include spice/az_opamp.spice
 .param signal=5m
-.param enable_at=110.002u
 .param settled=0
 .include benches/channel.spice
+.include benches/sequencer.spice
 
 .control
-save v(out) v(vref) v(bridge) v(reference) v(vdd) i(vsupply) v(xamp.xcore.cmr) v(xamp.vhold) v(xamp.p1) v(xamp.p2)
-tran 100n 1110.5u uic
+save v(out) v(vref) v(bridge) v(reference) v(vdd) i(vsupply) v(xamp.xcore.cmr) v(xamp.vhold) v(xamp.p1) v(xamp.p2) v(en) v(preset) v(ready)
+tran 100n 1111u uic
 let error = (v(out) - v(vref))/100 - (v(bridge) - v(vref))
 let start = 110u
 let cycles = 50
@@ -26,6 +26,17 @@ echo "error_uv = $&error_uv"
 echo "idd_ma = $&idd_ma"
 echo "vref_shift_uv = $&vref_shift_uv"
 echo "dummy_drift_mv = $&dummy_drift_mv"
+
+* the sequencer: en at the sixth rising edge (110 us) and ready at the one that ends the 50th cycle (1110 us)
+let half = 0.5*v(vdd)[length(v(vdd)) - 1]
+let en_rise = -1
+meas tran en_rise when v(en)=$&half rise=1
+let ready_rise = -1
+meas tran ready_rise when v(ready)=$&half rise=1
+let en_rise_us = en_rise*1e6
+let ready_rise_us = ready_rise*1e6
+echo "en_rise_us = $&en_rise_us"
+echo "ready_rise_us = $&ready_rise_us"
 .endc
 .include benches/channel_figures.spice
 .end

@@ -4,6 +4,7 @@ offset of the gain-of-100 channel after 50 nulling cycles
 .param enable_at=110.002u
 .param settled=0
 .include benches/channel.spice
+.include benches/sequence.spice
 
 .control
 save v(out) v(vref) v(vdd) v(xamp.vhold) v(xamp.p1) v(xamp.p2)
