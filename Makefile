@@ -61,7 +61,7 @@ bench: netlists
 # block benches of the leaf cells, outside CI; the figures are recorded in doc/design_notes.rst
 BLOCK_BENCHES := main_stages main_noise correction injection operating supply main_offset bias_levels bias_start \
   null_gain null_correction null_rate null_switch null_injection null_droop null_phase_a null_offset \
-  gain clock hold null_loop noise margins
+  gain clock hold null_loop noise margins hold_resume
 
 blocks: netlists
 	signoff sim blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 6 --out build/blocks

@@ -4,6 +4,7 @@ gain-of-100 channel with a 5 mV bridge signal after 50 nulling cycles from power
 .param settled=0
 .include benches/channel.spice
 .include benches/sequencer.spice
+vholdsource holdsource 0 0
 
 .control
 save v(out) v(vref) v(bridge) v(reference) v(vdd) i(vsupply) v(xamp.xcore.cmr) v(xamp.vhold) v(xamp.p1) v(xamp.p2) v(en) v(preset) v(ready)

@@ -1,8 +1,7 @@
 * preset and en from the routed sequencer (build/logic), run in Icarus within the simulation, with rst_n from a
-* power-on reset released before the first rising clk edge; hold stays low
+* power-on reset released before the first rising clk edge; the including deck drives holdsource
 vresetsource resetsource 0 pwl(0 0 8u 0 8.001u {vdd})
 rreset resetsource rst_n 1k
-vholdsource holdsource 0 0
 rhold holdsource hold 1k
 
 * clk, rst_n and hold in; a threshold at half supply, with no band between 0 and 1, so no edge is read twice

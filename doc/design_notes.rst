@@ -194,6 +194,20 @@ Correction slope
    The model keeps the slope at zero, the ratio of section II of the reference paper, and its first cycles
    decay more slowly than the transistors' (largest per-cycle difference 453 uV at tt, in cycle 3, by the convergence command).
 
+Sequencer in the whole amplifier
+   The routed sequencer at transistor level counted wrong with ngspice's default trtol (doc/sequencer.rst), and
+   with trtol=1 two runs of it alone took 5 min 37 s and 7 min 28 s, more than the 2 min budget of a whole
+   50-cycle run. The function bench therefore runs the routed gate netlist (6_final.v with the kit's functional
+   cell models) in Icarus through d_cosim, with 1 kOhm on each output, and the other whole-amplifier benches drive
+   preset and en from sources with the same timing. In the function bench en rises at 110.004 us and ready at
+   1110.0 us at tt (schematic), and the run takes 1 min 40 s against 63 s with sources.
+
+Hold and resume
+   With hold raised at 505 us, inside phase A, en falls at 550 us after a whole phase B, rises again at 650 us
+   into phase A, and ready comes at 1210 us, five periods late, at ss_cold and at ff_hot. The channel error moves
+   by 0.23 uV at most during the hold and is back within 0.001 uV of its earlier value after the resumed cycles,
+   with no phase shorter than 9.88 us (hold_resume in make blocks, schematic, with the sequencer in d_cosim).
+
 Simulator tolerance and CPU time
 --------------------------------
 
