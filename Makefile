@@ -4,9 +4,11 @@ CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists logic sequencer-cells test signoff check function bench blocks crossings ratio tolerance plots clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists logic
+.PHONY: all netlists layout extracted plot logic sequencer-cells test signoff check function bench blocks crossings ratio tolerance plots clean
+
+all: netlists layout extracted logic
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -43,19 +45,42 @@ sequencer-cells: logic
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(SEQUENCER_CELLS)/kit.spice
 	cd $(SEQUENCER_CELLS) && ngspice -b ../../../tb/az_sequencer_cells.spice > run.log 2>&1 || { cat run.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' $(SEQUENCER_CELLS)/run.log
+# the drawn core, built from its script into build/layout; Magic exits 0 after a Tcl error, so the log
+# must end with a clean check of the full rules
+layout: build/layout/az_core.mag
+
+build/layout/az_core.mag: layout/az_core.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/az_core.tcl < /dev/null > build/layout/az_core.log 2>&1 \
+	  && grep -q '^az_core: drc(full) errors: 0$$' build/layout/az_core.log \
+	  || { cat build/layout/az_core.log; rm -f $@; exit 1; }
+	@grep '^az_core:' build/layout/az_core.log
+
+# the extracted core with the fingers of each device joined, which the whole-amplifier benches simulate
+extracted: build/extracted/az_core_merged.spice
+
+build/extracted/az_core_merged.spice: build/layout/az_core.mag build/xschem/az_core.spice scripts/fingers.tcl
+	signoff extract signoff/az_core.toml az_core
+	tclsh scripts/fingers.tcl build/extracted/az_core.spice $@
+
+# plot of the drawn core for the datasheet
+plot: doc/az_core_layout.png
+
+doc/az_core_layout.png: build/layout/az_core.mag layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/az_core.gds $@
 
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists logic
+signoff: netlists layout extracted logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: signoff test
 
-function: netlists logic
+function: netlists layout extracted logic
 	signoff sim signoff/az_opamp.toml function --corner $(CORNER)
 
-bench: netlists
+bench: netlists layout extracted
 	signoff sim signoff/az_opamp.toml $(BENCH) --corner $(CORNER)
 
 # block benches of the leaf cells, outside CI; the figures are recorded in doc/design_notes.rst

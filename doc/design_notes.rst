@@ -126,6 +126,56 @@ Dead time at the crossings
    (clock, run on that crossing during design).
    A 24 x 24 um capacitor centres the window at 74 to 135 ns over the corners and crossings.
 
+Drawn core
+----------
+
+layout/az_core.tcl draws az_core from the kit's generators into build/layout (make layout), and
+signoff/az_core.toml signs it off on its own. The hold capacitors fill the south of the cell as one array of
+18 by 9 units of 30 x 30 um, whose outer ring of 50 units is dummy, with each dummy's top plate strapped to
+its own bottom plate. The 112 active units form 16 columns of 7 in the column order cm, cmr, cmr, cm repeated,
+so that Cm and Cm' share one centroid. Each column is strapped in metal5. The cm columns step down to metal4
+just north of the array and pass under the cmr bus in metal5 to reach the cm bus in metal4. S3, the two
+preset switches and S3' sit in one row above the west end of the buses, in the order S3, M19, M20, S3', each
+pair mirrored about the row's centre. p2 and preset reach them from the west edge on the north side of the
+row, and the hold nodes leave on the south side, so no clock line crosses cm or cmr. North of the buses, and
+mirrored about the cell's centre line, lie the auxiliary pair (one row a b b a ... of 24 fingers and two end
+dummies in an n-well on aux_source, with M14 in a well of its own), the primary pair (two rows of 32
+fingers in the same order, the second row mirrored, with two end dummies each), then M10 M8 M3 M9 M11, and
+M6 M4 M17 M18 M5 M7 under the vdd strap. The end dummies have gate, drain and source on the net of the
+outer source, so LVS drops them.
+
+The cell is 573.5 x 362.0 um (207,600 um2), and Magic finds 10.6 pF of wiring, mostly the 80 fF of
+metal4 to metal3 beside each capacitor unit. The step of V(cm) - V(cmr) when p2 falls, with nout tied to
+vhold so that only the drawing can split the two holds (core_injection), is -0.027 to -0.037 uV over the
+three corners on the extracted core, against under 0.001 uV on the schematic, while the common step is
+-4.1 to -6.3 uV (-3.2 to -5.2 uV on the schematic).
+
+Rings of different heights
+   The generators' guard rings were first shared between neighbours of different heights and with the pair's
+   own tap ring. Their contact rows did not line up, and the full rules gave 16 mcon.2 errors. Only rings of
+   equal height now share a side (M3 with M8 and M9, and the whole pmos row). The others stand 1.2 um apart
+   and reach each other in metal1.
+
+A tail tied through the substrate
+   The rings of M3, M8 and M9 touched no other ring, so M3's source reached vss only through the substrate,
+   which the sign-off's LVS refuses. A metal1 strap now joins their ring to the pair's tap ring.
+
+Phase margin with the extracted core
+   The follower's margin at ff_hot fell from 61.7 deg on the schematic to 57.6 deg with the core extracted
+   (signoff sim follower). Narrowing the pair's buses from 1.0 to 0.4 um gave 58.1 deg. With that drawing
+   the core gave 61.0 deg without its extracted wiring and 60.6 deg without only the wiring of fold_out and
+   fold_ref, so the folding nodes cost most of the loss. About 100 fF sits on each, mostly on the drain
+   columns beside the gate fingers of the primary pair (41 fF from fold_out to inp alone). Shorter contact
+   rows on the pair's columns gave 0.2 deg more and were not kept.
+
+CPU time of the extracted core
+   Magic writes each finger as a device, so the extracted core holds 166 transistors where the schematic has
+   20, and a 50-cycle offset run at ss_cold took 235 s of CPU (signoff sim offset --samples 0), against the
+   2 min of the budget. scripts/fingers.tcl joins the fingers of each device into one device with nf, as the
+   schematic writes it, and make extracted writes that netlist for signoff/az_opamp.toml. The same run then
+   took 110 s (76 s on the schematic). The offset of that run moved from 3.477 to 3.484 uV and the
+   follower's margin at ff_hot from 58.1 to 58.5 deg.
+
 Benches and tools
 -----------------
 
@@ -220,8 +270,8 @@ Tolerance
 
 CPU time
    In the .ci/run of the commit that brought the low-noise null amplifier (schematic, reltol 1e-4, 8 cores), one
-   50-cycle offset run at ss_cold took 65 to 71 s on one thread, against the 2 min of the budget; there is no
-   extracted core yet. The whole .ci/run, with the sign-off of az_opamp.toml, its planted fault and the own
+   50-cycle offset run at ss_cold took 65 to 71 s on one thread, against the 2 min of the budget. With the
+   drawn core extracted and its fingers joined the same run takes 110 s of CPU (see Drawn core). The whole .ci/run, with the sign-off of az_opamp.toml, its planted fault and the own
    tests, took 3 min 17 s of wall time and 22.9 CPU-min, against 30 min and 200 CPU-min.
 
 Block benches and crossings

@@ -5,6 +5,7 @@ source [file join $root scripts deck.tcl]
 source [file join $root scripts model.tcl]
 
 source [file join $root scripts sequencer.tcl]
+source [file join $root scripts fingers.tcl]
 
 set passed 0
 set failed 0
@@ -308,6 +309,36 @@ fails cdl_pin_count {sequencer::cdl_to_spice [case_text sequencer_pin_count.cdl]
 fails cdl_collision {sequencer::cdl_to_spice [case_text sequencer_collision.cdl] $small_cells}
 fails cdl_two {sequencer::cdl_to_spice [case_text sequencer_two.cdl] $small_cells}
 fails cells_empty {sequencer::cells [case_text cycles_four.txt]}
+# injection step of the core's bench, on known waveforms in both orders
+check injection_known {deck_figure injection_known.spice {injection_uv common_uv}} {-2 -4}
+check injection_swapped {deck_figure injection_swapped.spice {injection_uv common_uv}} {2 -4}
+fails injection_missing {deck_figure injection_missing.spice {injection_uv common_uv}}
+
+# fingers of the extracted core joined per device
+proc merged_devices {name} {
+    global cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return [lsearch -all -inline -regexp [split [fingers::merge $text] \n] {^X}]
+}
+set merged [merged_devices fingers_pair.spice]
+set channel [open [file join $cases fingers_pair.spice]]
+set merged_text [fingers::merge [read $channel]]
+close $channel
+check fingers_count {llength $merged} 5
+check fingers_swapped_ends {lindex $merged 0} \
+    {X0 s ga da vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.87 ps=6.87 w=4 l=1 nf=2}
+check fingers_other_gate {lindex $merged 1} \
+    {X2 db gb s vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=1 nf=1}
+check fingers_shorted_dummy {lindex $merged 2} \
+    {X3 s s s vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.6 as=0.2 ps=1.6 w=2 l=1 nf=1}
+check fingers_other_width {lindex $merged 3} \
+    {X4 db gb s vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=4 l=1 nf=1}
+check fingers_rest_kept {regexp -all -line {^(X5 da vss|Cw0 da db)} $merged_text} 2
+fails fingers_garbled {merged_devices fingers_garbled.spice}
+fails fingers_bare {merged_devices fingers_bare.spice}
+fails fingers_missing {fingers::merge_file [file join $cases no_such_netlist.spice] [file join $cases unused.spice]}
 
 # a listed miss is printed and kept, and fails nothing
 set listed {}

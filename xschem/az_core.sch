@@ -71,13 +71,13 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l34 lab=fold_ref}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l36 lab=mirror}
 T {matched to M6} 850 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M8 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M8 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l37 lab=vbnc}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l38 lab=o1}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l40 lab=sum_out}
 T {vbnc unit size} 1250 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M9 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M9 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l41 lab=vbnc}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l42 lab=mirror}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l43 lab=vss}
@@ -95,13 +95,13 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l50 lab=sum_ref}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l52 lab=vss}
 T {matched to M10} 50 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M12 L=0.5 W=360 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M12 L=0.5 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l53 lab=cm}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l54 lab=aux_source}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l55 lab=aux_source}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l56 lab=sum_out}
 T {wide and short for low vsg, well at source} 450 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M13 L=0.5 W=360 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M13 L=0.5 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l57 lab=cmr}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l58 lab=aux_source}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l59 lab=aux_source}
@@ -145,15 +145,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=Cdummy[55:0] model=cap_mim_m3
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l75 lab=cmr}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l76 lab=vss}
 T {cm', equal to cm} 50 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 4800 0 0 {name=C81 m=1 value=30f}
-C {devices/lab_pin.sym} 800 4770 0 1 {name=l233 lab=o1}
-C {devices/lab_pin.sym} 800 4830 0 1 {name=l234 lab=vss}
-T {wire estimate} 850 4740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 4800 0 0 {name=C82 m=1 value=20f}
-C {devices/lab_pin.sym} 1200 4770 0 1 {name=l235 lab=cm}
-C {devices/lab_pin.sym} 1200 4830 0 1 {name=l236 lab=vss}
-T {wire estimate} 1250 4740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 4800 0 0 {name=C83 m=1 value=20f}
-C {devices/lab_pin.sym} 1600 4770 0 1 {name=l237 lab=cmr}
-C {devices/lab_pin.sym} 1600 4830 0 1 {name=l238 lab=vss}
-T {wire estimate} 1650 4740 0 0 0.2 0.2 {}

@@ -1,0 +1,2 @@
+* device lines outside any subcircuit
+X0 s ga da vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=1

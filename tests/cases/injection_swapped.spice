@@ -1,0 +1,7 @@
+step measurement of the core's injection bench on known waveforms
+* expected: injection_uv 2 (cm falls 3 uV, cmr 5 uV, after 1 us), common_uv -4
+vcm xcore.cm 0 pwl(0 0.3 1.2u 0.3 1.21u 0.299997)
+vcmr xcore.cmr 0 pwl(0 0.31 1.3u 0.31 1.31u 0.309995)
+.tran 10n 3u
+.include ../../benches/core_injection_measure.spice
+.end

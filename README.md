@@ -48,7 +48,7 @@ yet. Offsets are the worst of five fixed-seed mismatch samples at each corner.
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
 | model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 2.09 uV | 1.64 uV | 2.87 uV |
 
-The follower keeps 5.91 MHz and 75.6 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
+The follower keeps 5.90 MHz and 72.5 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
 corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the
 main path's .noise at 10 kHz to the null amplifier's sampled noise folded by the noise bandwidths of both nulling
 loops over the clock rate. In the model row the transistors leave 15.0, 12.9 and 15.8 uV and the real-number
@@ -79,7 +79,7 @@ The main job, the gain-of-100 channel with a 5 mV bridge signal after 50 nulling
 
     make function
 
-The tests, which build the netlists from the schematics, run the sign-off on every configuration in signoff/
+The tests, which build the netlists from the schematics and the drawn core from its script, run the sign-off on every configuration in signoff/
 and then the project's own tests:
 
     make check
