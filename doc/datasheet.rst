@@ -38,7 +38,35 @@ at a rising edge of clk, and preset must be low before en rises.
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+The figures come from the `.ci/run` of the commit that brought the drawn core. az_core is simulated drawn and
+extracted, and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C,
+resistors and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low). The channel is the gain of
+100 with a 5 kOhm bridge source and a load of 10 pF in parallel with 10 kOhm.
+
+==========================================================  ===========  ================  ================  ================
+Parameter                                                   Limit        tt                ss_cold           ff_hot
+==========================================================  ===========  ================  ================  ================
+Input offset after 50 cycles, five mismatch samples         100 uV max   3.9 to 6.2 uV     3.4 to 6.0 uV     4.1 to 6.5 uV
+Channel error, 5 mV bridge signal, with az_sequencer        100 uV max   4.0 uV            3.5 uV            4.3 uV
+Open-loop DC gain, null loop held, 10 kOhm                  85 dB min    118.0 dB          121.6 dB          113.0 dB
+Unity-gain bandwidth, follower, 10 pF and 10 kOhm           4 MHz min    7.51 MHz          8.98 MHz          6.97 MHz
+Phase margin, same follower                                 55 deg min   65.9 deg          72.3 deg          58.0 deg
+Input-referred noise at 10 kHz (estimate)                   60 nV/rtHz   46.5 nV/rtHz      38.0 nV/rtHz      58.0 nV/rtHz
+Supply current, clock running                               1.1 mA max   0.409 mA
+Phase margin of the null amplifier's own loop               55 deg min   89.6 deg          89.6 deg          89.6 deg
+Overshoot while nulling 10 mV                               10% max      0%                0%                0%
+Model against transistors, residual from 10 mV              30 uV max    3.7 uV            3.1 uV            3.8 uV
+Output ripple over the last period, input-referred          20 uV max    1.21 uV           0.98 uV           1.53 uV
+Difference of the two phase means                           5 uV max     0.70 uV           0.56 uV           0.98 uV
+Largest dip of vhold from the first phase on                20 mV max    0.12 mV           0.08 mV           0.13 mV
+First period within 10 uV of the final error                20 max       3                 3                 3
+Shortest phase pulse                                        9.5 us min   9.90 us           9.88 us           9.92 us
+==========================================================  ===========  ================  ================  ================
+
+At ss, 1.7 V and 85 C with resistors and capacitors high the follower keeps 6.03 MHz and 72.4 deg. The transistors
+leave 17.7, 17.4 and 17.5 uV after nulling an injected 10 mV at tt, ss_cold and ff_hot, because the null output
+must hold Cm about 50 mV from vhold, and the model leaves 14.0, 14.3 and 13.7 uV. The rows to 20 and 5 uV and those
+on the vhold dip, the settling period and the pulses are the project's own.
 
 Typical curves
 --------------

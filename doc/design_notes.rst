@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note gives a failure met during design, its cause and the fix. Every figure comes from a schematic
-simulation (signoff sim, ngspice 45, sky130A). Figures of a first cut come from the block bench named in the
-note, run during design on the cell as it then stood; the benches are kept in benches/blocks/ and run by make
-blocks, and the figures after each fix are those of the make blocks run recorded at the end.
+Each note gives a failure met during design, its cause and the fix. Every figure comes from a simulation with
+ngspice 45 and sky130A, on the schematics unless the note says that the core was drawn and extracted. Figures of
+a first cut come from the block bench named in the note, run during design on the cell as it then stood; the
+benches are kept in benches/blocks/ and run by make blocks, and the figures after each fix are those of the make
+blocks run recorded at the end.
 
 Main path
 ---------
@@ -74,7 +75,7 @@ Noise factor of the null amplifier
    channel noise, so a pair alone gives K near 2.6, and the flicker of the small pair and the mirror added
    more (null_noise_factor, a copy of the noise bench's fixture). The pair is now large, each fold node has a pfet beside its output cascode with the same gate that
    takes two thirds of the pair current into a local diode, so gm,null is a third of the pair's while the
-   input noise follows the whole pair, and the mirror is long. K is now 2.3 to 2.5 (noise, CI sign-off run). Cm and Cm' grew from 40
+   input noise follows the whole pair, and the mirror is long. K was then 2.3 to 2.5 (noise, CI sign-off run), and after the bias rework it is 2.5 to 2.7 (noise, .ci/run of the commit that brought the drawn core). Cm and Cm' grew from 40
    to 56 units and Cn and Cn' to 38 units, so that alpha C of each hold is at least 420 pF at ff_hot, and
    gm,null rose to 30 to 39 uS to keep both loop rates between 51 and 84 krad/s.
 
@@ -114,9 +115,11 @@ Null correction range
 
 Per-phase decay at ss_cold
    After the changes above the fourth phase A after a 5 mV step decays by 0.616 at ss_cold (null_phase_a), above the
-   0.6 of the budget. The first phase decays by 0.587 and a 1 mV step by 0.551. A faster loop would cost noise,
-   which at ff_hot is within 1.4 nV/rtHz of its limit, so the budget line stays unmet and is listed in
-   signoff/pending.
+   0.6 of the budget. The first phase decays by 0.587 and a 1 mV step by 0.551. The phase-B loop decays by 0.653
+   a phase at ss_cold (decay_b of the convergence command, core extracted), also above the line. Faster loops
+   would cost noise, which at ff_hot is within 2 nV/rtHz of its limit, so the budget line stays unmet and is
+   listed in signoff/pending. The channel is still within 10 uV of its final error from the third period on at
+   every corner (function).
 
 Clock generator
 ---------------
@@ -138,17 +141,23 @@ just north of the array and pass under the cmr bus in metal5 to reach the cm bus
 preset switches and S3' sit in one row above the west end of the buses, in the order S3, M19, M20, S3', each
 pair mirrored about the row's centre. p2 and preset reach them from the west edge on the north side of the
 row, and the hold nodes leave on the south side, so no clock line crosses cm or cmr. North of the buses, and
-mirrored about the cell's centre line, lie the auxiliary pair (one row a b b a ... of 24 fingers and two end
+mirrored about the cell's centre line, lie the auxiliary pair (one row a b b a ... of 72 fingers and two end
 dummies in an n-well on aux_source, with M14 in a well of its own), the primary pair (two rows of 32
 fingers in the same order, the second row mirrored, with two end dummies each), then M10 M8 M3 M9 M11, and
 M6 M4 M17 M18 M5 M7 under the vdd strap. The end dummies have gate, drain and source on the net of the
 outer source, so LVS drops them.
 
-The cell is 573.5 x 362.0 um (207,600 um2), and Magic finds 10.6 pF of wiring, mostly the 80 fF of
+The cell is 573.5 x 364.5 um (209,000 um2), and Magic finds 11.1 pF of wiring, mostly the 80 fF of
 metal4 to metal3 beside each capacitor unit. The step of V(cm) - V(cmr) when p2 falls, with nout tied to
-vhold so that only the drawing can split the two holds (core_injection), is -0.027 to -0.037 uV over the
-three corners on the extracted core, against under 0.001 uV on the schematic, while the common step is
--4.1 to -6.3 uV (-3.2 to -5.2 uV on the schematic).
+vhold so that only the drawing can split the two holds (core_injection), is -0.026 to -0.036 uV over the
+three corners on the extracted core (.ci/run of the commit that brought the drawn core).
+
+Sizes from the bias rework
+   The core was first drawn with the sizes of the first cut. With the auxiliary pair at W=360 in 72 fingers of
+   5 um its row grew past the trunks of the summing nodes, which then crossed its drain columns (met2.2 in the
+   script's own check), and the cascodes at W=8 in two fingers shared a ring side with the tail's 2 um fingers,
+   whose contact rows did not line up (42 mcon.2 errors in the sign-off's Magic run). The auxiliary pair is now
+   36 fingers of 10 um and the cascodes 4 fingers of 2 um, in the schematic and the drawing alike.
 
 Rings of different heights
    The generators' guard rings were first shared between neighbours of different heights and with the pair's
@@ -269,10 +278,13 @@ Tolerance
    1e-4, which costs about 10% more time than 1e-3.
 
 CPU time
-   In the .ci/run of the commit that brought the low-noise null amplifier (schematic, reltol 1e-4, 8 cores), one
-   50-cycle offset run at ss_cold took 65 to 71 s on one thread, against the 2 min of the budget. With the
-   drawn core extracted and its fingers joined the same run takes 110 s of CPU (see Drawn core). The whole .ci/run, with the sign-off of az_opamp.toml, its planted fault and the own
-   tests, took 3 min 17 s of wall time and 22.9 CPU-min, against 30 min and 200 CPU-min.
+   The breakpoints through every phase edge took the first function run at tt to 2 min with the 20 ns print
+   step, which also bounds the step in ngspice. With breakpoints 12.5 ns apart through 250 ns after each clk
+   edge and a 100 ns print step the same run takes 63 s and gives the same error to 0.001 uV (function,
+   schematic). With the drawn core extracted and its fingers joined, a 50-cycle offset run at ss_cold takes 84 s
+   of CPU (signoff sim offset --samples 2, two runs), against the 2 min of the budget. The whole .ci/run of the
+   commit that brought the drawn core, with both configurations, the flow and the planted faults, took 11 min 37 s
+   of wall time and 55 CPU-min on 8 cores, against 30 min and 200 CPU-min.
 
 Block benches and crossings
 ---------------------------
@@ -295,31 +307,31 @@ sequencer.
 Model runs
 ----------
 
-The convergence command of the CI sign-off run (signoff run signoff/az_opamp.toml -j 2, schematic) gave these
-figures. Residuals are the mean error of cycle 50 after 10 mV injected.
+The convergence command of the .ci/run of the commit that brought the drawn core (az_core drawn and extracted,
+the other blocks schematic) gave these figures. Residuals are the mean error of cycle 50 after 10 mV injected.
 
-========================= ======== ======== ========
-Figure                    tt       ss_cold  ff_hot
-========================= ======== ======== ========
-residual, transistors     15.01 uV 12.94 uV 15.82 uV
-residual, model           17.10 uV 14.58 uV 18.69 uV
-agreement                 2.09 uV  1.64 uV  2.87 uV
-largest per-cycle gap     453 uV   1273 uV  362 uV
-alpha_m                   5.093    4.932    4.867
-alpha_n                   8.224    8.375    7.335
-null gain at vhold        79.0 dB  82.6 dB  76.6 dB
-null gain at vhold-100 mV 75.9 dB  75.9 dB  74.4 dB
-dV_cm                     0.017 uV 0.008 uV 0.030 uV
-dV_cn                     -4.61 uV -3.15 uV -6.51 uV
-share_m                   3.92e-4  3.66e-4  4.32e-4
-share_n                   5.91e-4  5.52e-4  6.50e-4
-raw offset, main          -3.76 uV -1.62 uV -9.30 uV
-raw offset, null          19.9 uV  20.4 uV  13.7 uV
-decay_a                   0.520    0.523    0.475
-decay_b                   0.564    0.597    0.520
-========================= ======== ======== ========
+========================= ========= ========= =========
+Figure                    tt        ss_cold   ff_hot
+========================= ========= ========= =========
+residual, transistors     17.72 uV  17.41 uV  17.52 uV
+residual, model           14.04 uV  14.33 uV  13.74 uV
+agreement                 3.67 uV   3.09 uV   3.78 uV
+largest per-cycle gap     659 uV    1350 uV   583 uV
+alpha_m                   5.181     5.478     4.582
+alpha_n                   8.324     8.954     7.283
+null gain at vhold        83.5 dB   85.7 dB   81.1 dB
+null gain at vhold-100 mV 83.3 dB   84.2 dB   81.5 dB
+dV_cm                     -0.021 uV -0.021 uV -0.018 uV
+dV_cn                     -3.21 uV  -2.17 uV  -4.64 uV
+share_m                   3.53e-4   3.30e-4   3.83e-4
+share_n                   5.60e-4   5.21e-4   6.12e-4
+raw offset, main          -2.65 uV  -1.33 uV  -5.18 uV
+raw offset, null          4.78 uV   11.04 uV  -3.88 uV
+decay_a                   0.532     0.551     0.482
+decay_b                   0.587     0.653     0.520
+========================= ========= ========= =========
 
-The largest per-cycle gap falls in the first cycles (cycle 3 at tt, cycle 1 at ss_cold), where the model's
+The largest per-cycle gap falls in the first cycles, where the model's
 linear correction decays more slowly than the transistors' (see Correction slope above).
 
 make ratio gave the terms of the optimum-ratio analysis of section II of the reference paper (schematic, raw

@@ -40,8 +40,8 @@ and are handled the same way.
      - The sampled noise of each hold, 2 K kT/(alpha C f_clk), reaches 50 to 70 nV/rtHz at ff_hot with 10 to
        20 pF.
      - high
-     - alpha C of each hold at least 420 pF at ff_hot, from the noise line with the null amplifier's measured
-       noise factor K of 2.3 to 2.5 (noise bench, CI sign-off run, schematic; the plan assumed 1.5); the estimate counts both phases.
+     - alpha C of each hold near 420 pF or more at ff_hot (418 pF for Cm and 433 pF for Cn in make blocks), from the noise line with the null amplifier's measured
+       noise factor K of 2.5 to 2.7 (noise bench, .ci/run of the commit that brought the drawn core; the plan assumed 1.5); the estimate counts both phases.
      - noise at every corner prints the main term, both sampled terms, both noise bandwidths and K.
    * - R5
      - Raising alpha for noise puts the auxiliary tail above the rail at ss_cold, and the residual grows past
@@ -67,8 +67,9 @@ and are handled the same way.
      - Resuming with phase B dumps a railed null output onto Cm, and a late en cuts a runt phase.
      - medium
      - en moves at a rising clock edge, and az_clockgen takes en only while both phases are low.
-     - hold in make blocks drops and raises en mid-phase and at clock edges and counts runts. The sequencer
-       and the hold and resume run are pending.
+     - hold in make blocks drops and raises en mid-phase and at clock edges and counts runts; the logic bench
+       (row logic_bench) checks that en moves only just after a rising edge; hold_resume in make blocks runs
+       a hold with the sequencer at ss_cold and ff_hot.
    * - R9
      - About 40 long runs at reltol 1e-4 on the extracted core overrun 30 minutes on 8 cores.
      - medium

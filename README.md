@@ -31,35 +31,33 @@ Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS opera
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/az_opamp.toml -j 2`, the sign-off step of `make
-check`, on the schematic netlists built from xschem/, with the sky130A models at each corner; no layout is drawn
-yet. Offsets are the worst of five fixed-seed mismatch samples at each corner.
+Every figure below comes from the `.ci/run` of the commit that brought the drawn core (`signoff run` of
+signoff/az_opamp.toml and signoff/az_core.toml in a clean clone). az_core is simulated drawn and extracted with
+its capacitance, and the other blocks from their schematics with estimated wire loads. Offsets are the range of
+five fixed-seed mismatch samples at each corner. doc/datasheet.rst has the same figures with the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 2.9 uV | 2.3 uV | 3.5 uV |
-| channel error with a 5 mV bridge signal | at most 100 uV | 1.6 uV | 1.3 uV | 2.2 uV |
-| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 114.5 dB | 119.7 dB | 106.8 dB |
-| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz | 7.33 MHz | 8.83 MHz | 6.75 MHz |
-| follower phase margin | at least 55 deg | 69.7 deg | 76.7 deg | 61.7 deg |
-| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz | 46.3 | 38.9 | 56.4 |
-| supply current, clock running | at most 1.1 mA at tt | 0.391 mA | | |
-| phase margin of the null amplifier's own loop | at least 55 deg | 89.5 deg | 89.5 deg | 89.4 deg |
+| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 3.9 to 6.2 uV | 3.4 to 6.0 uV | 4.1 to 6.5 uV |
+| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 4.0 uV | 3.5 uV | 4.3 uV |
+| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 118.0 dB | 121.6 dB | 113.0 dB |
+| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz | 7.51 MHz | 8.98 MHz | 6.97 MHz |
+| follower phase margin | at least 55 deg | 65.9 deg | 72.3 deg | 58.0 deg |
+| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz | 46.5 | 38.0 | 58.0 |
+| supply current, clock running | at most 1.1 mA at tt | 0.409 mA | | |
+| phase margin of the null amplifier's own loop | at least 55 deg | 89.6 deg | 89.6 deg | 89.6 deg |
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
-| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 2.09 uV | 1.64 uV | 2.87 uV |
+| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 3.7 uV | 3.1 uV | 3.8 uV |
+| output ripple over the last period, input-referred | at most 20 uV (project row) | 1.21 uV | 0.98 uV | 1.53 uV |
+| vhold dip from the first phase on | at most 20 mV (project row) | 0.12 mV | 0.08 mV | 0.13 mV |
 
-The follower keeps 5.90 MHz and 72.5 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
-corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the
-main path's .noise at 10 kHz to the null amplifier's sampled noise folded by the noise bandwidths of both nulling
-loops over the clock rate. In the model row the transistors leave 15.0, 12.9 and 15.8 uV and the real-number
-model (doc/model.rst) 17.1, 14.6 and 18.7 uV. The rows of the drawn core, the sequencer and its flow are not
-built yet and stand in signoff/pending.
-
-The sequencer az_sequencer, which drives preset and en from the power-on reset, is described with its own
-figures in doc/sequencer.rst. Its logic bench and reset test in Icarus give no failed check and no unknown
-output on the RTL and on the routed gates, and the routed block has 46.93 ns of setup slack and 0.83 ns of hold
-slack at the slow corner, 48.76 ns and 0.090 ns at the fast corner with the 5% derate, and no routing violation
-(`signoff sim signoff/az_opamp.toml logic` and `... flow`).
+The follower keeps 6.03 MHz and 72.4 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
+corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the main
+path's .noise at 10 kHz to the null amplifier's sampled noise folded by the noise bandwidths of both nulling loops
+over the clock rate. The sequencer's logic bench and reset test give no failed check and no unknown output, and
+the routed sequencer has 46.9 ns of setup and 0.83 ns of hold slack at the slow corner and 48.8 ns and 0.090 ns at
+the fast corner with a 5% derate, with no routing violation. The drawn core has no DRC error and matches its
+schematic. The item still open is listed in signoff/pending.
 
 ## Ports
 
@@ -79,24 +77,27 @@ The main job, the gain-of-100 channel with a 5 mV bridge signal after 50 nulling
 
     make function
 
-The tests, which build the netlists from the schematics and the drawn core from its script, run the sign-off on every configuration in signoff/
-and then the project's own tests:
+The tests build the netlists from the schematics, the drawn core from its script and the sequencer through the
+stock flow, then run the sign-off on every configuration in signoff/ and the project's own tests:
 
     make check
 
-Four longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
+Five longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
 the block benches of every leaf cell at the three corners, `make crossings` runs the short whole-amplifier
 benches at the crossings of the supply, temperature and passive ranges, `make ratio` prints the optimum-ratio
 analysis from the model's parameter decks at the three corners, and `make tolerance` compares the convergence
-trajectory at reltol 1e-4 and 1e-5 (at CORNER, tt unless given).
+trajectory at reltol 1e-4 and 1e-5 (at CORNER, tt unless given). `make blocks` also runs the hold and resume
+of the nulling with the sequencer at ss_cold and ff_hot. `make plots` and `make plot` redraw the datasheet's
+curves and the plot of the drawn core; they need gnuplot, which the project does not install in CI.
 
 `make logic` (part of `make all` and of `make check`) runs the sequencer through the stock OpenROAD flow on
-sky130hd into build/flow and writes its routed netlist at transistor level to build/logic/az_sequencer.spice.
-`make sequencer-cells` runs that netlist from power-up in ngspice outside CI.
+sky130hd into build/flow, writes its routed netlist at transistor level to build/logic/az_sequencer.spice and
+compiles the routed gates for the function bench, which runs them in Icarus through d_cosim. `make
+sequencer-cells` runs the transistor-level netlist from power-up in ngspice outside CI.
 
-The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem and the
-sky130A kit under $PDK_ROOT, and for the sequencer Icarus Verilog, OpenROAD and Yosys with the stock flow under
-$FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
+The project needs signoff, the sign-off command installed on this machine, with ngspice 45, xschem, Magic,
+netgen, KLayout and the sky130A kit under $PDK_ROOT, and for the sequencer Icarus Verilog, OpenROAD and Yosys with
+the stock flow under $FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed off. What is not yet met or
 built is listed in signoff/pending, which every run prints.
 
 ## Layout of the repository
@@ -104,13 +105,13 @@ built is listed in signoff/pending, which every run prints.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
+| layout/ | the Magic script of the drawn core, its drawing helpers and the plot script |
 | spice/ | az_opamp.spice, the top level above the leaf cells |
 | benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches, benches/model/ the model's own parameter decks |
 | model/ | the real-number model of the nulling, its convergence testbench and the configuration of its runs outside CI |
 | blocks/, crossings/ | configurations of the block benches and of the crossings, run outside CI |
 | rtl/ | the sequencer az_sequencer |
 | tb/ | the sequencer's testbench, reset test and transistor-level deck |
-| model/ | the real-number model of the amplifier |
 | flow/ | configuration and constraints of the sequencer's OpenROAD flow |
 | scripts/ | Tcl used by the benches and the flow |
 | signoff/ | configuration, locked limits and the pending list |
