@@ -289,20 +289,23 @@ CPU time
 Block benches and crossings
 ---------------------------
 
-make blocks runs the block benches of blocks/blocks.toml at tt, ss_cold and ff_hot on the schematics, and every
-row there was met in the run recorded here. The tightest figures were the auxiliary headroom of the main core at
-ss_cold (23 mV above its line), the per-phase decay of the phase-A loop at ss_cold (0.595, line 0.6), alpha_n
-C_n at ff_hot (436 pF, line 420) and the null amplifier's correction range at ss_cold (+-5.65 mV, line 5).
-The main path's raw offset over 10 samples at each corner lay within -0.87 to 0.79 mV, and the null
-amplifier's 3-sigma offset was at most 1.31 mV.
+make blocks runs the block benches of blocks/blocks.toml at tt, ss_cold and ff_hot on the schematics. In the run
+recorded here, on the commit that brought the drawn core, every row was met but null_decay_4 (0.616 at ss_cold,
+listed in signoff/pending). The tightest figures were the auxiliary headroom of the main core at ss_cold (3.9 mV
+above its 100 mV line), the least margin of the null amplifier's devices over the hold span (2.4 mV above the
+line at tt), alpha_m at ss_cold (5.48, window 4.5 to 5.5), alpha_n at ff_hot (7.28, window 7 to 10), alpha_m Cm at
+ff_hot (415 pF), alpha_n Cn at ff_hot (434 pF, line 420) and the null correction range at ss_cold (+-5.21 mV,
+line 5). The main path's raw offset over 10 samples at each corner lay within -0.60 to 0.70 mV, and the null
+amplifier's 3-sigma offset was at most 1.74 mV. The hold and resume run met every row at ss_cold and ff_hot.
 
-make crossings runs the short whole-amplifier benches once at ss, 1.7 V, -40 C with res and cap low, at ff,
-1.7 V, 85 C with res and cap low, and at ff, 1.9 V, 85 C and ss, 1.7 V, 85 C with res and cap high
-(schematic). In the run recorded here the follower gave 5.91 to 9.30 MHz and 60.4 to 77.6 deg, the open-loop
-gain 106.8 to 119.7 dB, the null loop 89.3 deg or more, the noise estimate 42.3 to 55.8 nV/rtHz (highest at ff,
-1.7 V, 85 C), and the function bench 1.9 to 2.7 uV. The clock generator's own crossings (dead time 74 to
-135 ns) and the main path's were run on the block benches during design. The hold and resume run waits for the
-sequencer.
+make crossings runs the short whole-amplifier benches, the margins and the clock generator once at ss, 1.7 V,
+-40 C with res and cap low, at ff, 1.7 V, 85 C with res and cap low, and at ff, 1.9 V, 85 C and ss, 1.7 V, 85 C
+with res and cap high. In the run recorded here (schematic, after the bias rework and before the core was drawn,
+whose later changes were finger counts only) the follower gave 6.04 to 9.45 MHz and 59.8 to 77.6 deg, the
+open-loop gain 114.1 to 122.1 dB, the null loop 89.5 deg or more, the noise estimate 41.7 to 57.9 nV/rtHz
+(highest at ff, 1.7 V, 85 C), the function bench 1.2 to 2.3 uV with every phase pulse and no ripple over
+1 uV, every device margin above its line (null amplifier 5.5 mV or more) and a dead time of 74 to 135 ns. The
+crossings were not run again with the core extracted, which cost the follower 3.5 deg of margin at ff_hot.
 
 Model runs
 ----------
@@ -335,7 +338,8 @@ The largest per-cycle gap falls in the first cycles, where the model's
 linear correction decays more slowly than the transistors' (see Correction slope above).
 
 make ratio gave the terms of the optimum-ratio analysis of section II of the reference paper (schematic, raw
-offsets as three sigma of ten fixed-seed mismatch samples, A_n at vhold).
+offsets as three sigma of ten fixed-seed mismatch samples, A_n at vhold). It was run before the bias rework and
+not again since; the rework raised the null gain by 4 to 7 dB, which lowers the first term.
 
 ============================ ======== ======== ========
 Term                         tt       ss_cold  ff_hot
@@ -355,12 +359,12 @@ sum at the optimum           1.589 uV 1.037 uV 2.243 uV
 The chosen ratios (alpha_m near 5, alpha_n near 8) stay, because an alpha_m near 0.3 would need an auxiliary
 pair three times stronger than the primary pair, and the optimum gains under 1 uV at every corner.
 
-make tolerance at tt gave the same trajectory at reltol 1e-4 and 1e-5 (schematic): the largest per-cycle
+make tolerance at tt gave the same trajectory at reltol 1e-4 and 1e-5 (schematic, before the bias rework): the largest per-cycle
 difference was 0.02 uV, in cycle 6, and the residuals differed by 0.008 uV. The cycle means are written with six
 significant digits, which resolves 0.01 uV in cycle 1 and less later.
 
-The planted fault main_aux_tail (M14 of az_core at W=1.3, nf=1) was run by the same sign-off run. It moves
-alpha_m from 5.09 to 21.9 at tt (22.2 at ss_cold, 19.4 at ff_hot) and the model's residual from 17.1 to 56.3 uV
-(51.2 and 60.8 uV). The correction range falls to 5.1 mV (correction, tt, run during design), so the transistors
-cannot null the 10 mV and leave 4845, 5680 and 3960 uV, and agreement reads 4788, 5629 and 3900 uV, which fails
-model_agreement at every corner.
+The planted fault main_aux_tail draws M14 of az_core at W=2.9, nf=1 in the schematic and in the layout script
+alike, since the core is simulated extracted. At tt it moves alpha_m from 5.18 to 19.2 and the model's residual
+from 14.0 to 33.9 uV, while the transistors, whose correction range no longer covers the 10 mV, leave 5084 uV
+(signoff sim convergence on a patched copy, core extracted), so agreement reads 5051 uV and model_agreement fails.
+signoff run --only faults caught it with the other two faults.
