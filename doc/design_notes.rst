@@ -283,8 +283,8 @@ CPU time
    edge and a 100 ns print step the same run takes 63 s and gives the same error to 0.001 uV (function,
    schematic). With the drawn core extracted and its fingers joined, a 50-cycle offset run at ss_cold takes 84 s
    of CPU (signoff sim offset --samples 2, two runs), against the 2 min of the budget. The whole .ci/run of the
-   commit that brought the drawn core, with both configurations, the flow and the planted faults, took 11 min 37 s
-   of wall time and 55 CPU-min on 8 cores, against 30 min and 200 CPU-min.
+   commit that brought the drawn core, with the flow, both configurations, their four planted faults and the own
+   tests, took 13 min 6 s of wall time and 52 CPU-min on 8 cores, against 30 min and 200 CPU-min.
 
 Block benches and crossings
 ---------------------------
