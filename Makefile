@@ -6,7 +6,7 @@ CORNER ?= tt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout extracted plot logic sequencer-cells test signoff check function bench blocks crossings ratio tolerance plots clean
+.PHONY: all netlists layout extracted plot logic sequencer-cells test signoff check function bench blocks crossings ratio tolerance mismatch plots clean
 
 all: netlists layout extracted logic
 
@@ -92,9 +92,22 @@ blocks: netlists
 	signoff sim blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 6 --out build/blocks
 
 # once outside CI; the figures are recorded in doc/design_notes.rst
-crossings: netlists
-	signoff sim crossings/crossings.toml follower open_loop null_loop noise function margins clock \
-	  --corner ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high -j 4 --out build/crossings
+CROSSINGS := ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high
+
+crossings: netlists layout extracted
+	signoff sim crossings/crossings.toml follower open_loop null_loop noise function \
+	  --corner $(CROSSINGS) -j 2 --out build/crossings/amplifier
+	signoff sim crossings/crossings.toml margins clock null_switch gain --schematic \
+	  --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
+
+# the offset bench on 30 fixed-seed samples at each corner, core extracted, outside CI; each run also gives the
+# raw offset of its sample before nulling; recorded in doc/design_notes.rst
+MISMATCH_SAMPLES := 30
+
+mismatch: netlists layout extracted
+	signoff sim signoff/az_opamp.toml offset --corner tt,ss_cold,ff_hot --samples $(MISMATCH_SAMPLES) -j 4 \
+	  --out build/mismatch
+	tclsh scripts/mismatch.tcl build/mismatch $(MISMATCH_SAMPLES)
 
 # optimum-ratio analysis of the model's parameters at every corner, outside CI; recorded in doc/design_notes.rst
 ratio: netlists

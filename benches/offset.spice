@@ -15,6 +15,13 @@ let cycles = 50
 meas tran vos_mean avg error from=1090u to=1110u
 let vos_uv = abs(vos_mean)*1e6
 echo "vos_uv = $&vos_uv"
+let vos_signed_uv = vos_mean*1e6
+echo "vos_signed_uv = $&vos_signed_uv"
+
+* raw offset of the same sample before nulling, while preset holds both auxiliary pairs balanced
+meas tran raw_mean avg error from=80u to=90u
+let raw_offset_uv = raw_mean*1e6
+echo "raw_offset_uv = $&raw_offset_uv"
 .endc
 .include benches/channel_figures.spice
 .end

@@ -6,6 +6,7 @@ source [file join $root scripts model.tcl]
 
 source [file join $root scripts sequencer.tcl]
 source [file join $root scripts fingers.tcl]
+source [file join $root scripts mismatch.tcl]
 
 set passed 0
 set failed 0
@@ -339,6 +340,23 @@ check fingers_rest_kept {regexp -all -line {^(X5 da vss|Cw0 da db)} $merged_text
 fails fingers_garbled {merged_devices fingers_garbled.spice}
 fails fingers_bare {merged_devices fingers_bare.spice}
 fails fingers_missing {fingers::merge_file [file join $cases no_such_netlist.spice] [file join $cases unused.spice]}
+
+# statistics and samples of make mismatch
+proc statistics_of {values} {
+    set figures [mismatch::statistics $values]
+    return [lmap name {count mean sigma worst} {rounded [dict get $figures $name]}]
+}
+check mismatch_known {statistics_of {1 -3 2}} {3 0 2.64575 -3}
+check mismatch_worst_positive {statistics_of {-4 7 1}} {3 1.33333 5.50757 7}
+check mismatch_worst_reversed {statistics_of {1 7 -4}} {3 1.33333 5.50757 7}
+check mismatch_worst_negative {lindex [statistics_of {6 -9}] 3} -9
+check mismatch_worst_negative_reversed {lindex [statistics_of {-9 6}] 3} -9
+fails mismatch_one {mismatch::statistics {4}}
+fails mismatch_garbled_value {mismatch::statistics {4 x5}}
+check mismatch_sample {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample.log]]} {-4.25 612.5}
+fails mismatch_sample_missing {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample_missing.log]]}
+fails mismatch_sample_garbled {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample_garbled.log]]}
+fails mismatch_no_log {mismatch::read_text [file join $cases no_such_run.log]}
 
 # a listed miss is printed and kept, and fails nothing
 set listed {}
