@@ -110,14 +110,14 @@ mismatch: netlists layout extracted
 	tclsh scripts/mismatch.tcl build/mismatch $(MISMATCH_SAMPLES)
 
 # optimum-ratio analysis of the model's parameters at every corner, outside CI; recorded in doc/design_notes.rst
-ratio: netlists
+ratio: netlists layout extracted
 	signoff sim model/model.toml parameters --corner tt,ss_cold,ff_hot -j 2 --out build/ratio/nominal
 	signoff sim model/model.toml main_offset null_offset --corner tt,ss_cold,ff_hot --samples 10 -j 2 \
 	  --out build/ratio/offsets
 	tclsh scripts/ratio.tcl build/ratio
 
 # the convergence trajectory at reltol 1e-4 and 1e-5, outside CI; recorded in doc/design_notes.rst
-tolerance: netlists
+tolerance: netlists layout extracted
 	signoff sim model/model.toml convergence convergence_fine --corner $(CORNER) -j 2 --out build/tolerance
 	tclsh scripts/tolerance.tcl build/tolerance/spec/convergence/$(CORNER)/transistor_cycles.txt \
 	  build/tolerance/spec/convergence_fine/$(CORNER)/transistor_cycles.txt

@@ -15,6 +15,42 @@ starts the phases at a rising clock edge, pauses them on request and reports whe
 complete. Its function and registers are described in doc/sequencer.rst, and the real-number model of the nulling
 in doc/model.rst.
 
+Block diagram
+-------------
+
+::
+
+                      +---------------+  o1  +-------------+
+   inp ---+---------->| az_core       |----->| az_output   |-------> out
+   inn ---|---+------>| NMOS primary  |      | CS, Cc, Rz  |
+          |   |       | PMOS aux pair |<-----+-------------+
+          |   |       | Cm, Cm', S3   |<-- vhold
+          |   |       +-------^-------+
+          |   |               | nout
+          |   |       +-------+-------+
+          |   |       | az_null       |<-- cn, cnr
+          |   |       +-------^-------+
+          |   |               | nip
+          |   |       +-------+-------+
+          +---+------>| az_switches   |<-- vhold, nout
+                      | S1, S2, Cn    |
+                      +---------------+
+   clk, en --> az_clockgen --> p1 p1b p2 p2b (to every switch)
+   preset ---> hold nodes tied to vhold until the loops start
+   ibias ----> az_bias ------> vbp vbpc vbn vbnc vhold (to every stage)
+
+============ =====================================================================================================
+Block        Function
+============ =====================================================================================================
+az_core      primary NMOS pair, PMOS auxiliary pair on Cm and Cm', folded cascode, S3 and S3', drawn in Magic
+az_output    common-source output stage with Miller capacitor and zero resistor
+az_null      null amplifier with its own auxiliary pair on Cn and Cn'
+az_switches  S1 at the null input with half-size dummies, S2 and S2', Cn and Cn', the preset switches
+az_clockgen  non-overlapping phases p1 and p2 and their complements from clk and en
+az_bias      vbp, vbpc, vbn and vbnc from ibias, and the hold level vhold from a stack of its own
+az_gain      the gain-of-100 network of the channel, outside the amplifier
+============ =====================================================================================================
+
 Ports
 -----
 
@@ -35,62 +71,164 @@ preset  input      high from power-up until the loops start: the four hold nodes
 en and preset come from az_sequencer, whose ports are clk, rst_n, hold, preset, en and ready. en may change only
 at a rising edge of clk, and preset must be low before en rises.
 
+Operating conditions
+--------------------
+
+==========================  =========  =========  =========  ============================================
+Condition                   Min        Typ        Max        Note
+==========================  =========  =========  =========  ============================================
+Supply vdd                  1.7 V      1.8 V      1.9 V
+Temperature                 -40 C      27 C       85 C
+Input common mode                      0.9 V                 the channel's mid-supply reference
+Bias current into ibias                10 uA                 20 MOhm source in the benches
+Clock frequency                        50 kHz                50% duty cycle, CMOS levels
+Load                                   10 pF                 in parallel with 10 kOhm, to the reference
+Bridge source resistance               5 kOhm
+Closed-loop gain                       100                   non-inverting, az_gain
+==========================  =========  =========  =========  ============================================
+
+The corners of the tables are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot
+(1.9 V, 85 C, resistors and capacitors low).
+
 Electrical characteristics
 --------------------------
 
-The figures come from the `.ci/run` of the commit that brought the drawn core. az_core is simulated drawn and
-extracted, and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C,
-resistors and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low). The channel is the gain of
-100 with a 5 kOhm bridge source and a load of 10 pF in parallel with 10 kOhm.
+The figures come from `signoff run signoff/az_opamp.toml` in the `.ci/run` of the release, in a clean clone.
+az_core is simulated drawn and extracted with its capacitance, and the other blocks from their schematics. Min and
+Max are taken over the three corners, and over the five fixed-seed mismatch samples of each corner where a row has
+samples. Typ is tt, or the mean of its five samples. The channel is the gain of 100 with a 5 kOhm bridge source
+and a load of 10 pF in parallel with 10 kOhm.
 
-==========================================================  ===========  ================  ================  ================
-Parameter                                                   Limit        tt                ss_cold           ff_hot
-==========================================================  ===========  ================  ================  ================
-Input offset after 50 cycles, five mismatch samples         100 uV max   3.9 to 6.2 uV     3.4 to 6.0 uV     4.1 to 6.5 uV
-Channel error, 5 mV bridge signal, with az_sequencer        100 uV max   4.0 uV            3.5 uV            4.3 uV
-Open-loop DC gain, null loop held, 10 kOhm                  85 dB min    118.0 dB          121.6 dB          113.0 dB
-Unity-gain bandwidth, follower, 10 pF and 10 kOhm           4 MHz min    7.51 MHz          8.98 MHz          6.97 MHz
-Phase margin, same follower                                 55 deg min   65.9 deg          72.3 deg          58.0 deg
-Input-referred noise at 10 kHz (estimate)                   60 nV/rtHz   46.5 nV/rtHz      38.0 nV/rtHz      58.0 nV/rtHz
-Supply current, clock running                               1.1 mA max   0.409 mA
-Phase margin of the null amplifier's own loop               55 deg min   89.6 deg          89.6 deg          89.6 deg
-Overshoot while nulling 10 mV                               10% max      0%                0%                0%
-Model against transistors, residual from 10 mV              30 uV max    3.7 uV            3.1 uV            3.8 uV
-Output ripple over the last period, input-referred          20 uV max    1.21 uV           0.98 uV           1.53 uV
-Difference of the two phase means                           5 uV max     0.70 uV           0.56 uV           0.98 uV
-Largest dip of vhold from the first phase on                20 mV max    0.12 mV           0.08 mV           0.13 mV
-First period within 10 uV of the final error                20 max       3                 3                 3
-Shortest phase pulse                                        9.5 us min   9.90 us           9.88 us           9.92 us
-==========================================================  ===========  ================  ================  ================
+=======================================================  ==========  ==========  ==========  ==============
+Parameter                                                Min         Typ         Max         Limit
+=======================================================  ==========  ==========  ==========  ==============
+Input offset after 50 cycles, five samples a corner      3.42 uV     4.48 uV     6.48 uV     100 uV max
+Channel error, 5 mV bridge signal, with az_sequencer     3.54 uV     4.02 uV     4.26 uV     100 uV max
+Open-loop DC gain, null loop held, 10 kOhm               113.0 dB    118.0 dB    121.6 dB    85 dB min
+Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.97 MHz    7.51 MHz    8.98 MHz    4 MHz min
+Phase margin, same follower                              58.0 deg    65.9 deg    72.3 deg    55 deg min
+Input-referred noise at 10 kHz, estimate (nV/rtHz)       38.0        46.5        58.0        60 max
+Supply current, clock running                                        0.409 mA                1.1 mA max
+Phase margin of the null amplifier's own loop            89.6 deg    89.6 deg    89.6 deg    55 deg min
+Overshoot while nulling 10 mV                            0%          0%          0%          10% max
+Model against transistors, residual from 10 mV           3.09 uV     3.67 uV     3.78 uV     30 uV max
+=======================================================  ==========  ==========  ==========  ==============
 
-At ss, 1.7 V and 85 C with resistors and capacitors high the follower keeps 6.03 MHz and 72.4 deg. The transistors
-leave 17.7, 17.4 and 17.5 uV after nulling an injected 10 mV at tt, ss_cold and ff_hot, because the null output
-must hold Cm about 50 mV from vhold, and the model leaves 14.0, 14.3 and 13.7 uV. The rows to 20 and 5 uV and those
-on the vhold dip, the settling period and the pulses are the project's own.
+The offset after nulling is mostly systematic: every sample of every corner is positive (see Offset
+distribution). The transistors leave 17.7, 17.4 and 17.5 uV after nulling an injected 10 mV at tt, ss_cold and
+ff_hot, because the null output must then hold Cm about 50 mV from vhold, and the model leaves 14.0, 14.3 and
+13.7 uV. At ss, 1.7 V and 85 C with resistors and capacitors high the follower keeps 6.03 MHz and 72.4 deg
+(project rows ugbw_hot_cap_high and phase_margin_hot_cap_high, same run).
+
+Ripple and start-up
+-------------------
+
+The rows below are the project's own, from the same run. The channel figures come from the function bench with
+the 5 mV bridge signal and az_sequencer, the offset figures from the offset bench over its five samples.
+
+=======================================================  ==========  ==========  ==========  ==============
+Parameter                                                Min         Typ         Max         Limit
+=======================================================  ==========  ==========  ==========  ==============
+Channel ripple over the last period, input-referred      0.98 uV     1.21 uV     1.53 uV     20 uV max
+Difference of the two phase means, channel               0.56 uV     0.70 uV     0.98 uV     5 uV max
+Offset ripple over the last period                       1.00 uV     1.33 uV     1.79 uV     20 uV max
+Difference of the two phase means, offset bench          0.55 uV     0.78 uV     1.15 uV     5 uV max
+Largest dip of vhold from the first phase on             0.08 mV     0.12 mV     0.13 mV     20 mV max
+First period within 10 uV of the final error             3           3           3           20 max
+Shortest phase pulse                                     9.87 us     9.90 us     9.92 us     9.5 us min
+p1 and p2 pulses in the 50 nulling cycles                50          50          50          exactly 50
+en from az_sequencer (us)                                110.004     110.004     110.004     110 to 110.05
+ready from az_sequencer (us)                             1110.0      1110.0      1110.0      1110 to 1110.05
+=======================================================  ==========  ==========  ==========  ==============
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench adds, in power, the
+main path's input-referred noise at 10 kHz from .noise with both loops held (vn_main) to two sampled terms. Each
+sampled term is the null amplifier's input-referred white noise with S1 conducting (vn_null), folded into the
+signal band by the noise bandwidth of its nulling loop over the clock rate, NBW_A for the phase-A loop through Cn
+and NBW_B for the phase-B loop through Cm. The terms below come from the same run (noise bench, core extracted).
+
+==========================  ==========  ==========  ==========  ==========
+Term                        tt          ss_cold     ff_hot      Unit
+==========================  ==========  ==========  ==========  ==========
+vn_main                     23.4        20.3        26.4        nV/rtHz
+vn_null                     34.9        28.4        42.0        nV/rtHz
+noise factor K              2.53        2.48        2.71
+NBW_A                       15.4        14.7        17.6        kHz
+NBW_B                       17.8        17.2        20.3        kHz
+sampled term, phase A       27.4        21.8        35.2        nV/rtHz
+sampled term, phase B       29.5        23.6        37.8        nV/rtHz
+total at 10 kHz             46.5        38.0        58.0        nV/rtHz
+==========================  ==========  ==========  ==========  ==========
+
+Offset distribution
+-------------------
+
+Outside CI, `make mismatch` runs the offset bench on 30 fixed-seed mismatch samples at each corner with the core
+extracted, and takes the raw offset of each sample from the same run before nulling, while preset holds both
+auxiliary pairs balanced. The first five samples are those of the sign-off run.
+
+=============  ==========  ==========  ==========  ==========  ==========  ==========
+Corner         Nulled      Nulled      Nulled      Raw         Raw         Raw
+               mean        sigma       worst       mean        sigma       worst
+=============  ==========  ==========  ==========  ==========  ==========  ==========
+tt             4.08 uV     0.94 uV     6.21 uV     33 uV       330 uV      743 uV
+ss_cold        3.64 uV     0.88 uV     5.96 uV     32 uV       321 uV      724 uV
+ff_hot         4.30 uV     0.99 uV     6.48 uV     33 uV       345 uV      782 uV
+=============  ==========  ==========  ==========  ==========  ==========  ==========
+
+Nulling takes the sigma of the offset from about 330 uV to under 1 uV. The 1.3 to 6.5 uV that remain are mostly
+systematic and of one sign, and every sample meets the 20 uV of the project's stretch row.
+
+Optimum ratios
+--------------
+
+The residual of the nulling follows section II of the reference paper as (a Vos,m + Vos,n)/A'_n + dVcn/alpha_n +
+dVcm/(a alpha_n), with a = alpha_m/alpha_n and A'_n = A_n/alpha_n. `make ratio` takes every term from the block
+benches (core extracted, raw offsets as three sigma of ten fixed-seed samples).
+
+===============================  ==========  ==========  ==========
+Term                             tt          ss_cold     ff_hot
+===============================  ==========  ==========  ==========
+alpha_m                          5.18        5.48        4.58
+alpha_n                          8.32        8.95        7.28
+null gain A_n at vhold           83.5 dB     85.7 dB     81.1 dB
+(a Vos,m + Vos,n)/A'_n           1.18 uV     0.92 uV     1.44 uV
+dVcn/alpha_n                     0.39 uV     0.24 uV     0.64 uV
+dVcm/(a alpha_n)                 0.004 uV    0.004 uV    0.004 uV
+predicted residual, chosen       1.57 uV     1.17 uV     2.09 uV
+optimum alpha_m                  0.55        0.62        0.44
+optimum alpha_n                  5.75        5.58        5.79
+predicted residual, optimum      1.19 uV     0.85 uV     1.69 uV
+three sigma of make mismatch     2.8 uV      2.6 uV      3.0 uV
+===============================  ==========  ==========  ==========
+
+The chosen ratios leave the optimum because an alpha_m near 0.5 would need an auxiliary pair about ten times
+stronger than the primary pair, and the optimum would gain 0.4 uV at most.
+
+Sign-off and planted faults
+---------------------------
+
+`signoff run` checks the amplifier (signoff/az_opamp.toml) at every corner, and the drawn core
+(signoff/az_core.toml) for DRC, LVS and a block bench of the core alone. Each run also applies its planted faults
+to a copy of the design and must see the named check fail.
+
+=====================  ===========================================================  =========================
+Fault                  Change                                                       Caught by
+=====================  ===========================================================  =========================
+null_aux_polarity      the gates of the null amplifier's auxiliary pair swapped     row null_pm
+main_aux_tail          the core's auxiliary tail M14 at W=2.9, nf=1 in the          row model_agreement
+                       schematic and the drawing, so alpha_m rises about fourfold
+en_falling_edge        en registered on the falling clk edge in az_sequencer        row logic_bench
+core_dummy_drain_via   the via from the drain of S3' to its vhold strap left out    LVS of az_core
+=====================  ===========================================================  =========================
 
 Typical curves
 --------------
 
-.. figure:: follower_loop.png
-
-   Loop gain and phase of the unity-gain follower into 10 pF and 10 kOhm at tt, drawn core extracted
-   (make plots).
-
-.. figure:: convergence.png
-
-   Offset per clock period while nulling 10 mV injected in series with the main input at tt, on the transistors
-   with the drawn core extracted and on the real-number model with parameters from the same corner
-   (make plots).
-
-.. figure:: main_noise.png
-
-   Input-referred noise of the main path in the gain-of-100 channel with both loops held at tt, drawn core
-   extracted (make plots). The sampled noise of the null path adds a white term that the table includes.
-
-.. figure:: az_core_layout.png
-
-   The drawn core az_core (573.5 x 364.5 um): the array of 112 hold units with its dummy ring in the south, the
-   switches, the auxiliary pair, the primary pair and the folded cascode to the north (make plot).
+PLOTS
 
 Application notes
 -----------------
@@ -101,7 +239,3 @@ capacitors are in the core, so no external part is needed. After the reset is re
 rising clock edge and nulling starts at the sixth. The channel is within 10 uV of its final error a few clock
 periods later, and ready rises after 50 nulling cycles. A hold stops the phases after a whole phase B and resumes
 with phase A, so the stored corrections are kept.
-
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the main path's .noise
-at 10 kHz to the null amplifier's white noise folded by the noise bandwidths of both nulling loops over the clock
-rate.

@@ -114,12 +114,32 @@ Null correction range
    the phase-A loop is faster.
 
 Per-phase decay at ss_cold
-   After the changes above the fourth phase A after a 5 mV step decays by 0.616 at ss_cold (null_phase_a), above the
-   0.6 of the budget. The first phase decays by 0.587 and a 1 mV step by 0.551. The phase-B loop decays by 0.653
-   a phase at ss_cold (decay_b of the convergence command, core extracted), also above the line. Faster loops
-   would cost noise, which at ff_hot is within 2 nV/rtHz of its limit, so the budget line stays unmet and is
-   listed in signoff/pending. The channel is still within 10 uV of its final error from the third period on at
-   every corner (function).
+   The fourth phase A after a 5 mV step decays by 0.616 at ss_cold (null_phase_a, make blocks, schematic), above
+   the 0.6 of the budget, while the first phase decays by 0.587 and a 1 mV step by 0.551. The phase-B loop decays
+   by 0.653 a phase at ss_cold (decay_b of the convergence command, core extracted). Both loops are slowest for a
+   large step at 1.7 V and -40 C, where the auxiliary pairs compress away from vhold and alpha_m Cm is largest.
+   The line stays unmet and listed in signoff/pending after the three attempts below, each run from a branch of
+   the design with the figures named. None was kept.
+
+   1. Every width of az_null 1.25 times larger, so its currents, gm,null and the pair's gm grow together and the
+      sampled noise, kT K/(alpha C), stays put. At ss_cold the fourth phase A decayed by 0.588 (null_phase_a,
+      schematic) and the convergence command gave decay_a 0.499 and decay_b 0.570 (core extracted). The noise at
+      ff_hot fell to 57.4 nV/rtHz (noise, core extracted). But gm,null reached 50.8 uS at ss_cold, past the
+      46 uS of the row null_gm, and gm,null/(alpha_m Cm) reached 90.8 krad/s at ff_hot, past the 84 krad/s of
+      null_rate_main, which is a third of 2 pi x 4 MHz/100, the stability line of the nulling loop taken at the
+      least unity-gain bandwidth that the specification allows.
+   2. Every width of az_null 1.15 times larger. The main-loop rate at ff_hot stayed at 83.7 krad/s and the fourth
+      phase A decayed by 0.598, but decay_b was 0.603 (convergence at ss_cold, core extracted) and gm,null
+      46.2 uS at ss_cold (null_rate, make blocks, schematic).
+   3. The main auxiliary tail M14 at W=15 instead of 13, which lowers alpha_m and so alpha_m Cm. decay_b at
+      ss_cold fell from 0.640 to 0.582 (convergence with --schematic, both runs on the schematic), about 0.595
+      on the extracted core if the difference carries over, but alpha_m fell to 4.19 at ff_hot (correction,
+      make blocks), under the 4.5 of the row alpha, and phase A is unchanged.
+
+   Phase B needs the null amplifier about 1.16 times larger, by the two runs above, where gm,null is already past
+   its row and the main-loop rate reaches its line at ff_hot. The auxiliary pair of the core cannot take more
+   overdrive to compress less, because its headroom at ss_cold is 3.9 mV above its line (operating). The
+   channel is still within 10 uV of its final error from the third period on at every corner (function).
 
 Clock generator
 ---------------
@@ -282,7 +302,10 @@ CPU time
    step, which also bounds the step in ngspice. With breakpoints 12.5 ns apart through 250 ns after each clk
    edge and a 100 ns print step the same run takes 63 s and gives the same error to 0.001 uV (function,
    schematic). With the drawn core extracted and its fingers joined, a 50-cycle offset run at ss_cold takes 84 s
-   of CPU (signoff sim offset --samples 2, two runs), against the 2 min of the budget. The whole .ci/run of the
+   of CPU (signoff sim offset --samples 2, two runs), against the 2 min of the budget. The longest run, the
+   function bench with the routed sequencer in d_cosim, took 2 min 3 s of wall time and 2 min 0 s of CPU at
+   ss_cold and 1 min 59 s and 1 min 56 s at ff_hot (signoff sim function, one run a corner, on an otherwise idle
+   machine), at the limit of the budget. The whole .ci/run of the
    commit that brought the drawn core, with the flow, both configurations, their four planted faults and the own
    tests, took 13 min 6 s of wall time and 52 CPU-min on 8 cores, against 30 min and 200 CPU-min.
 
@@ -298,14 +321,20 @@ ff_hot (415 pF), alpha_n Cn at ff_hot (434 pF, line 420) and the null correction
 line 5). The main path's raw offset over 10 samples at each corner lay within -0.60 to 0.70 mV, and the null
 amplifier's 3-sigma offset was at most 1.74 mV. The hold and resume run met every row at ss_cold and ff_hot.
 
-make crossings runs the short whole-amplifier benches, the margins and the clock generator once at ss, 1.7 V,
--40 C with res and cap low, at ff, 1.7 V, 85 C with res and cap low, and at ff, 1.9 V, 85 C and ss, 1.7 V, 85 C
-with res and cap high. In the run recorded here (schematic, after the bias rework and before the core was drawn,
-whose later changes were finger counts only) the follower gave 6.04 to 9.45 MHz and 59.8 to 77.6 deg, the
-open-loop gain 114.1 to 122.1 dB, the null loop 89.5 deg or more, the noise estimate 41.7 to 57.9 nV/rtHz
-(highest at ff, 1.7 V, 85 C), the function bench 1.2 to 2.3 uV with every phase pulse and no ripple over
-1 uV, every device margin above its line (null amplifier 5.5 mV or more) and a dead time of 74 to 135 ns. The
-crossings were not run again with the core extracted, which cost the follower 3.5 deg of margin at ff_hot.
+make crossings runs the short whole-amplifier benches at four crossings of the ranges: ss, 1.7 V, -40 C with res
+and cap low, ff, 1.7 V, 85 C with res and cap low, and ff, 1.9 V, 85 C and ss, 1.7 V, 85 C with res and cap high.
+They simulate az_core drawn and extracted, as the sign-off does. It then runs the shortest block bench of every
+leaf cell at the same crossings on the schematics (margins for az_bias, az_core, az_output and az_null, clock for
+az_clockgen, null_switch for az_switches and gain for az_gain), because those benches probe devices by their
+schematic names. In the run recorded here every row was met. The follower gave 6.03 to 9.42 MHz and 55.7 to
+74.5 deg, the least margin at ss, 1.7 V, -40 C with res and cap low, where the low Miller capacitor puts the
+unity-gain frequency nearest the output pole (59.8 deg at the least on the schematic before the core was drawn). The
+open-loop gain was 113.0 to 121.6 dB, the null loop 89.5 deg or more, the noise estimate 41.2 to 57.3 nV/rtHz
+(highest at ff, 1.7 V, 85 C), and the function bench 3.3 to 4.8 uV with 50 pulses of each phase, none shorter
+than 9.86 us, a ripple of 1.29 uV at most, a vhold dip of 1.21 mV at most and the final error reached by cycle 5.
+Every device kept its margin (core 24.4 mV, null amplifier 5.5 mV above the line at the least), the dead time was
+74 to 135 ns, S1 had 5.6 kOhm at most, Ron C was 0.22 us at most for S2, and the feedback network's noise was
+4.8 nV/rtHz at most.
 
 Model runs
 ----------
@@ -337,34 +366,66 @@ decay_b                   0.587     0.653     0.520
 The largest per-cycle gap falls in the first cycles, where the model's
 linear correction decays more slowly than the transistors' (see Correction slope above).
 
-make ratio gave the terms of the optimum-ratio analysis of section II of the reference paper (schematic, raw
-offsets as three sigma of ten fixed-seed mismatch samples, A_n at vhold). It was run before the bias rework and
-not again since; the rework raised the null gain by 4 to 7 dB, which lowers the first term.
-
-============================ ======== ======== ========
-Term                         tt       ss_cold  ff_hot
-============================ ======== ======== ========
-Vos,m (3 sigma)              1.337 mV 1.315 mV 1.398 mV
-Vos,n (3 sigma)              1.074 mV 1.030 mV 1.129 mV
-(a Vos,m + Vos,n)/A'_n       1.753 uV 1.122 uV 2.231 uV
-dVcn/alpha_n                 0.560 uV 0.376 uV 0.888 uV
-dVcm/(a alpha_n)             0.003 uV 0.002 uV 0.006 uV
-sum, chosen ratios           2.316 uV 1.499 uV 3.125 uV
-optimum alpha_m/alpha_n      0.054    0.045    0.061
-optimum alpha_n              6.19     6.41     6.25
-optimum alpha_m              0.33     0.29     0.38
-sum at the optimum           1.589 uV 1.037 uV 2.243 uV
-============================ ======== ======== ========
-
-The chosen ratios (alpha_m near 5, alpha_n near 8) stay, because an alpha_m near 0.3 would need an auxiliary
-pair three times stronger than the primary pair, and the optimum gains under 1 uV at every corner.
-
-make tolerance at tt gave the same trajectory at reltol 1e-4 and 1e-5 (schematic, before the bias rework): the largest per-cycle
-difference was 0.02 uV, in cycle 6, and the residuals differed by 0.008 uV. The cycle means are written with six
-significant digits, which resolves 0.01 uV in cycle 1 and less later.
+make tolerance at ff_hot gave the same trajectory at reltol 1e-4 and 1e-5 (convergence and convergence_fine of
+model/model.toml, core extracted): the largest per-cycle difference was 0.03 uV, in cycle 2, and the residuals after
+50 cycles differed by 0.006 uV, far inside the 2 uV of the budget. The cycle means are written with six
+significant digits, which resolves 0.01 uV in cycle 1 and less later. The same check at tt, on the schematic
+before the bias rework, had given 0.02 uV in cycle 6.
 
 The planted fault main_aux_tail draws M14 of az_core at W=2.9, nf=1 in the schematic and in the layout script
 alike, since the core is simulated extracted. At tt it moves alpha_m from 5.18 to 19.2 and the model's residual
 from 14.0 to 33.9 uV, while the transistors, whose correction range no longer covers the 10 mV, leave 5084 uV
 (signoff sim convergence on a patched copy, core extracted), so agreement reads 5051 uV and model_agreement fails.
 signoff run --only faults caught it with the other two faults.
+
+Mismatch
+--------
+
+make mismatch ran the offset bench on 30 fixed-seed mismatch samples at each corner (signoff sim of
+signoff/az_opamp.toml with --samples 30, core extracted, 90 runs, 41 min of wall time and 160 CPU-min on four
+cores). Each run also gives the raw offset of its sample over 80 to 90 us, before nulling, while preset holds both
+auxiliary pairs balanced and the loops are open. Its first five samples are those of the sign-off run.
+
+=============  ==============  ==============  ==============  ==============  ==============  ==============
+Corner         nulled mean     nulled sigma    nulled worst    raw mean        raw sigma       raw worst
+=============  ==============  ==============  ==============  ==============  ==============  ==============
+tt             4.08 uV         0.94 uV         6.21 uV         33 uV           330 uV          743 uV
+ss_cold        3.64 uV         0.88 uV         5.96 uV         32 uV           321 uV          724 uV
+ff_hot         4.30 uV         0.99 uV         6.48 uV         33 uV           345 uV          782 uV
+=============  ==============  ==============  ==============  ==============  ==============  ==============
+
+Nulling takes the spread from about 330 uV to under 1 uV sigma. What is left is mostly a systematic offset of
+3.6 to 4.3 uV, the same sign in every sample, which no term of the optimum-ratio analysis below describes.
+
+Optimum ratios
+--------------
+
+make ratio gave the terms of the optimum-ratio analysis of section II of the reference paper, with the parameters
+of the model's parameter decks (core extracted, the other blocks schematic), the raw offsets as three sigma of ten
+fixed-seed samples of the block benches main_offset and null_offset, and A_n at vhold.
+
+============================ ======== ======== ========
+Term                         tt       ss_cold  ff_hot
+============================ ======== ======== ========
+alpha_m                      5.181    5.478    4.582
+alpha_n                      8.324    8.954    7.283
+chosen alpha_m/alpha_n       0.623    0.612    0.629
+A_n at vhold                 83.5 dB  85.7 dB  81.1 dB
+Vos,m (3 sigma)              1.058 mV 1.040 mV 1.080 mV
+Vos,n (3 sigma)              1.450 mV 1.340 mV 1.579 mV
+(a Vos,m + Vos,n)/A'_n       1.175 uV 0.921 uV 1.443 uV
+dVcn/alpha_n                 0.385 uV 0.243 uV 0.638 uV
+dVcm/(a alpha_n)             0.004 uV 0.004 uV 0.004 uV
+sum, chosen ratios           1.565 uV 1.167 uV 2.085 uV
+optimum alpha_m/alpha_n      0.095    0.112    0.076
+optimum alpha_n              5.75     5.58     5.79
+optimum alpha_m              0.55     0.62     0.44
+sum at the optimum           1.194 uV 0.846 uV 1.687 uV
+============================ ======== ======== ========
+
+The first term, the raw offsets over the null gain, dominates at every corner. The predicted residual is a
+three-sigma figure, so it compares with three times the sigma of make mismatch: 2.8, 2.6 and 3.0 uV against 1.6,
+1.2 and 2.1 uV predicted. The formula takes the injection steps and the null gain at their nominal values and
+leaves out their spread under mismatch, which was not measured. The chosen ratios stay, because an
+alpha_m near 0.5 would need an auxiliary pair about ten times stronger than the primary pair, with its noise and
+its capacitance on the hold node, and the optimum gains 0.4 uV at most.

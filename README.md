@@ -31,10 +31,10 @@ Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS opera
 
 ## Results
 
-Every figure below comes from the `.ci/run` of the commit that brought the drawn core (`signoff run` of
-signoff/az_opamp.toml and signoff/az_core.toml in a clean clone). az_core is simulated drawn and extracted with
-its capacitance, and the other blocks from their schematics with estimated wire loads. Offsets are the range of
-five fixed-seed mismatch samples at each corner. doc/datasheet.rst has the same figures with the curves.
+Every figure below comes from the last `.ci/run` (`signoff run` of signoff/az_opamp.toml and
+signoff/az_core.toml in a clean clone). az_core is simulated drawn and extracted with its capacitance, and the
+other blocks from their schematics. Offsets are the range of five fixed-seed mismatch samples at each corner.
+doc/datasheet.rst has the same figures with the curves, and the 30-sample distribution of `make mismatch`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -50,6 +50,7 @@ five fixed-seed mismatch samples at each corner. doc/datasheet.rst has the same 
 | model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 3.7 uV | 3.1 uV | 3.8 uV |
 | output ripple over the last period, input-referred | at most 20 uV (project row) | 1.21 uV | 0.98 uV | 1.53 uV |
 | vhold dip from the first phase on | at most 20 mV (project row) | 0.12 mV | 0.08 mV | 0.13 mV |
+| offset before nulling, preset high, same samples | within 5 mV (project row) | -81 to 720 uV | -75 to 701 uV | -93 to 751 uV |
 
 The follower keeps 6.03 MHz and 72.4 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
 corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the main
@@ -57,7 +58,9 @@ path's .noise at 10 kHz to the null amplifier's sampled noise folded by the nois
 over the clock rate. The sequencer's logic bench and reset test give no failed check and no unknown output, and
 the routed sequencer has 46.9 ns of setup and 0.83 ns of hold slack at the slow corner and 48.8 ns and 0.090 ns at
 the fast corner with a 5% derate, with no routing violation. The drawn core has no DRC error and matches its
-schematic. The item still open is listed in signoff/pending.
+schematic. One project row is still open and listed in signoff/pending: the per-phase decay of the nulling
+loops at ss_cold is 0.616 in phase A and 0.653 in phase B against the 0.6 of the budget, after three recorded
+attempts (doc/design_notes.rst).
 
 ## Ports
 
@@ -82,13 +85,16 @@ stock flow, then run the sign-off on every configuration in signoff/ and the pro
 
     make check
 
-Five longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
+Six longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
 the block benches of every leaf cell at the three corners, `make crossings` runs the short whole-amplifier
-benches at the crossings of the supply, temperature and passive ranges, `make ratio` prints the optimum-ratio
-analysis from the model's parameter decks at the three corners, and `make tolerance` compares the convergence
-trajectory at reltol 1e-4 and 1e-5 (at CORNER, tt unless given). `make blocks` also runs the hold and resume
-of the nulling with the sequencer at ss_cold and ff_hot. `make plots` and `make plot` redraw the datasheet's
-curves and the plot of the drawn core; they need gnuplot, which the project does not install in CI.
+benches and the shortest block bench of every leaf cell at the crossings of the supply, temperature and passive
+ranges, `make mismatch` runs the offset bench on 30 fixed-seed mismatch samples at each corner with the raw
+offset of each sample before nulling, `make ratio` prints the optimum-ratio analysis from the model's parameter
+decks at the three corners, and `make tolerance` compares the convergence trajectory at reltol 1e-4 and 1e-5 (at
+CORNER, tt unless given). `make blocks` also runs the hold and resume of the nulling with the sequencer at
+ss_cold and ff_hot. `make plots` and `make plot` redraw the datasheet's curves and the plot of the drawn core;
+`make plots` installs gnuplot from the Debian packages where it is missing and draws the offset histogram from
+the results of `make mismatch`.
 
 `make logic` (part of `make all` and of `make check`) runs the sequencer through the stock OpenROAD flow on
 sky130hd into build/flow, writes its routed netlist at transistor level to build/logic/az_sequencer.spice and
