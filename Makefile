@@ -125,7 +125,12 @@ tolerance: netlists
 clean:
 	rm -rf build
 
-# datasheet plots, outside CI; needs gnuplot
-plots: netlists
-	signoff sim signoff/az_opamp.toml follower noise convergence --corner tt -j 3 --out build/plots
-	tclsh scripts/plots.tcl
+# datasheet plots, outside CI, from the table of make mismatch, which this target does not rerun
+OFFSETS := build/mismatch/offsets.txt
+
+plots: netlists layout extracted
+	tclsh scripts/plots.tcl --check $(OFFSETS)
+	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	signoff sim signoff/az_opamp.toml follower --corner tt,ss_cold,ff_hot -j 2 --out build/plots/corners
+	signoff sim signoff/az_opamp.toml noise convergence offset --corner tt --samples 0 -j 2 --out build/plots/typical
+	tclsh scripts/plots.tcl build/plots $(OFFSETS)

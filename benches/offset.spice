@@ -24,4 +24,5 @@ let raw_offset_uv = raw_mean*1e6
 echo "raw_offset_uv = $&raw_offset_uv"
 .endc
 .include benches/channel_figures.spice
+.include benches/last_period.spice
 .end

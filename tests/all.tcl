@@ -7,6 +7,7 @@ source [file join $root scripts model.tcl]
 source [file join $root scripts sequencer.tcl]
 source [file join $root scripts fingers.tcl]
 source [file join $root scripts mismatch.tcl]
+source [file join $root scripts plots.tcl]
 
 set passed 0
 set failed 0
@@ -357,6 +358,76 @@ check mismatch_sample {mismatch::sample [mismatch::read_text [file join $cases m
 fails mismatch_sample_missing {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample_missing.log]]}
 fails mismatch_sample_garbled {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample_garbled.log]]}
 fails mismatch_no_log {mismatch::read_text [file join $cases no_such_run.log]}
+
+# inputs of the datasheet's plots: the offsets of make mismatch, the noise terms and the histogram bins
+check plots_offsets_known {
+    set offsets [plots::read_offsets [file join $cases plots_offsets.txt]]
+    lmap corner {tt ss_cold ff_hot} {list [dict get $offsets $corner nulled] [dict get $offsets $corner raw]}
+} {{{3.86926 -1.5} {-80.976 412.25}} {{2.25 0.5} {-1200 35.5}} {{-4.125 1e-1} {760.5 -2.5e2}}}
+foreach case {garbled short nan no_corner twice} {
+    fails plots_offsets_$case {plots::read_offsets [file join $cases plots_offsets_$case.txt]}
+}
+fails plots_offsets_missing {plots::read_offsets [file join $cases no_such_offsets.txt]}
+
+proc noise_terms_of {name} {
+    global cases
+    return [plots::noise_terms [plots::read_text [file join $cases $name]]]
+}
+check plots_noise_known {noise_terms_of plots_noise_run.txt} {vn_main_nv 12 vn_phase_a_nv 16 vn_phase_b_nv 15 vn_10k_nv 25}
+foreach case {garbled missing total} {
+    fails plots_noise_$case {noise_terms_of plots_noise_$case.txt}
+}
+fails plots_noise_no_log {noise_terms_of no_such_run.txt}
+
+check plots_bin_width_two {rounded [plots::bin_width {-80 100 -20 40} 10]} 20
+check plots_bin_width_reversed {rounded [plots::bin_width {40 -20 100 -80} 10]} 20
+check plots_bin_width_five {rounded [plots::bin_width {0.5 -5.5} 2]} 5
+check plots_bin_width_one {rounded [plots::bin_width {0 1200} 12]} 100
+fails plots_bin_width_flat {plots::bin_width {2 2 2} 10}
+fails plots_bin_width_single {plots::bin_width {2} 10}
+fails plots_bin_width_garbled {plots::bin_width {2 x3} 10}
+
+# last clock period written for the plot, on known waveforms in both orders: window ends in us, mean error of
+# each phase in uV, and p1 and p2 in the middle of each phase
+proc last_period_window {deck} {
+    global cases
+    set path [file join $cases last_period.txt]
+    file delete $path
+    set failed [catch {
+        deck_figures $deck
+        plots::read_text $path
+    } text]
+    file delete $path
+    if {$failed} {
+        error $text
+    }
+    set times {}
+    set sums {0.0 0.0}
+    set counts {0 0}
+    set levels {}
+    foreach line [split [string trim $text] \n] {
+        lassign $line time error - p1 - p2
+        lappend times $time
+        foreach phase {0 1} from {52e-6 62e-6} to {58e-6 68e-6} {
+            if {$time > $from && $time < $to} {
+                lset sums $phase [expr {[lindex $sums $phase] + $error}]
+                lset counts $phase [expr {[lindex $counts $phase] + 1}]
+            }
+        }
+        foreach phase {a b} middle {55e-6 65e-6} {
+            if {abs($time - $middle) < 0.5e-6} {
+                dict set levels $phase [list $p1 $p2]
+            }
+        }
+    }
+    return [list [format %.0f [expr {[lindex $times 0]*1e6}]] [format %.0f [expr {[lindex $times end]*1e6}]] \
+        [format %.3g [expr {[lindex $sums 0]/[lindex $counts 0]*1e6}]] \
+        [format %.3g [expr {[lindex $sums 1]/[lindex $counts 1]*1e6}]] \
+        {*}[lmap level [concat [dict get $levels a] [dict get $levels b]] {format %.3g $level}]]
+}
+check last_period_known {last_period_window last_period_known.spice} {50 70 20 -10 1.8 0 0 1.8}
+check last_period_swapped {last_period_window last_period_swapped.spice} {50 70 -10 20 1.8 0 0 1.8}
+fails last_period_missing {last_period_window last_period_missing.spice}
 
 # a listed miss is printed and kept, and fails nothing
 set listed {}

@@ -1,0 +1,15 @@
+last clock period with no p2 in the circuit, which must fail
+vreference vref 0 0.9
+vout out 0 pwl(0 0.9 30u 0.9 30.001u 0.902 60u 0.902 60.001u 0.899 80u 0.899)
+.subckt phases
+vp1 p1 0 pwl(0 0 50.1u 0 50.101u 1.8 59.9u 1.8 59.901u 0 80u 0)
+.ends
+xamp phases
+
+.control
+tran 100n 80u
+let start = 10u
+let cycles = 3
+.endc
+.include ../../benches/last_period.spice
+.end
