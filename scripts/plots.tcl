@@ -266,7 +266,8 @@ proc plots::offset_histogram {root offsets} {
             lappend values {*}$samples
             append blocks [block ${kind}_$corner $samples]
             set figures [mismatch::statistics $samples]
-            set title [format "%s: mean %.3g, sigma %.3g" $corner [dict get $figures mean] [dict get $figures sigma]]
+            set title [format "%s (%d): mean %.3g, sigma %.3g" $corner [dict get $figures count] [dict get $figures mean] \
+                [dict get $figures sigma]]
 
             # the corners side by side in each bin
             set shift [expr {[lsearch $corners $corner] - 1}]
@@ -286,9 +287,9 @@ set yrange [0:*]
 set ytics 2
 set offsets graph 0.03, graph 0.03, graph 0.1, 0
 set lmargin 8
-set rmargin at screen 0.62
-set key at screen 0.64, graph 1 left top Left reverse samplen 1 font ",9"
-set title "offset after nulling, core extracted (mean and sigma in uV)"
+set rmargin at screen 0.6
+set key at screen 0.62, graph 1 left top Left reverse samplen 1 font ",9"
+set title "offset after nulling, core extracted (samples, mean and sigma in uV)"
 set xlabel "offset (uV)"
 w = @NULLED_WIDTH
 set boxwidth w/3 absolute
