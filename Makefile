@@ -20,7 +20,8 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # the sequencer through the stock flow, and its routed netlist at transistor level
-LOGIC_SOURCES := rtl/az_sequencer.sv flow/config.mk flow/az_sequencer.sdc scripts/flow.tcl scripts/sequencer.tcl
+LOGIC_SOURCES := rtl/az_sequencer.sv flow/config.mk flow/az_sequencer.sdc scripts/flow.tcl scripts/sequencer.tcl \
+  scripts/files.tcl
 
 SEQUENCER_GATES := build/flow/results/sky130hd/az_sequencer/base/6_final.v
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -228,7 +228,38 @@ core_dummy_drain_via   the via from the drain of S3' to its vhold strap left out
 Typical curves
 --------------
 
-PLOTS
+The curves come from `make plots` (signoff sim of signoff/az_opamp.toml, core extracted, the other blocks
+schematic) and `make plot`, outside CI. They are drawn from the same design as the tables.
+
+.. figure:: follower_loop.png
+
+   Loop gain and phase of the unity-gain follower into 10 pF and 10 kOhm at tt, ss_cold and ff_hot (follower
+   bench).
+
+.. figure:: convergence.png
+
+   Offset per clock period while nulling 10 mV injected in series with the main input at tt, on the transistors
+   and on the real-number model with parameters from the same corner (convergence command).
+
+.. figure:: main_noise.png
+
+   Input-referred noise of the main path in the gain-of-100 channel with both loops held at tt, with the terms of
+   the noise estimate at 10 kHz (noise bench).
+
+.. figure:: last_period.png
+
+   Input-referred error of the channel and the phases p1 and p2 over the last clock period at tt, nominal, with no
+   signal (offset bench with no mismatch sample).
+
+.. figure:: offset_histogram.png
+
+   Offset after nulling and raw offset before nulling of the same 30 fixed-seed mismatch samples at each corner
+   (make mismatch).
+
+.. figure:: az_core_layout.png
+
+   The drawn core az_core (573.5 x 364.5 um): the array of 112 hold units with its dummy ring in the south, the
+   switches, the auxiliary pair, the primary pair and the folded cascode to the north (make plot).
 
 Application notes
 -----------------

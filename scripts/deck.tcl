@@ -1,13 +1,10 @@
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval deck {}
 
 # the top level with a bench source in series with the main path's non-inverting input
 proc deck::injected_top {path} {
-    if {![file readable $path]} {
-        error "no top level $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $path]
 
     set count [regsub -line -all {^(xcore\s+\S+\s+\S+\s+)inp(\s)} $text {\1inp_main\2} text]
     if {$count != 1} {

@@ -50,8 +50,8 @@ if {[catch {exec openroad -no_init -exit $script > [file join $output write_cdl.
     exit 1
 }
 if {[catch {
-    set spice [sequencer::cdl_to_spice [sequencer::read_text $cdl] \
-        [sequencer::cells [sequencer::read_text $kit_spice]]]
+    set spice [sequencer::cdl_to_spice [files::read_text $cdl] \
+        [sequencer::cells [files::read_text $kit_spice]]]
 } message]} {
     puts stderr "flow: $message"
     exit 1

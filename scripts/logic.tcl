@@ -37,7 +37,7 @@ proc simulate {name top sources {defines {}} {plusargs {}}} {
     if {[catch {exec vvp -n $image {*}$plusargs >> $log 2>@1} message]} {
         quit "vvp failed on $name ($message), see $log"
     }
-    return [sequencer::read_text $log]
+    return [files::read_text $log]
 }
 
 set gate_defines {-DFUNCTIONAL -DUNIT_DELAY=#1}

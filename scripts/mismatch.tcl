@@ -1,4 +1,6 @@
 # offsets of the mismatch samples of make mismatch, nulled and raw, with their statistics per corner
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval mismatch {}
 
 # mean, sample standard deviation, and the value of largest magnitude with its sign
@@ -43,16 +45,6 @@ proc mismatch::sample {text} {
     return $offsets
 }
 
-proc mismatch::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh scripts/mismatch.tcl FOLDER SAMPLES"
@@ -68,7 +60,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[catch {
             for {set index 1} {$index <= $count} {incr index} {
                 set path [file join $folder spec offset ${corner}_sample_$index run.log]
-                lassign [mismatch::sample [mismatch::read_text $path]] after before
+                lassign [mismatch::sample [files::read_text $path]] after before
                 lappend nulled $after
                 lappend raw $before
                 puts $table "$corner $index $after $before"

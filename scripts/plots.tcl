@@ -15,23 +15,13 @@ proc plots::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-proc plots::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # offsets.txt of make mismatch: per corner, the nulled and the raw offset of each sample in uV
 proc plots::read_offsets {path} {
     variable corners
     set offsets {}
     set seen {}
     set row 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [files::read_text $path] \n] {
         incr row
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
@@ -197,7 +187,7 @@ plot "@TRANSISTORS" using 2:(abs($3)) with linespoints lw 2 title "transistors",
 proc plots::main_noise {root runs} {
     variable noise_terms
     set folder [file join $runs typical spec noise tt]
-    set terms [noise_terms [read_text [data_file [file join $folder run.log]]]]
+    set terms [noise_terms [files::read_text [data_file [file join $folder run.log]]]]
 
     # each term as a short line around 10 kHz
     set lines {}

@@ -1,5 +1,6 @@
 # optimum-ratio analysis at each corner from the runs of make ratio; the argument is their folder
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] files.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/ratio.tcl FOLDER"
@@ -7,20 +8,10 @@ if {[llength $argv] != 1} {
 }
 set folder [lindex $argv 0]
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc sample_values {folder bench corner name} {
     set values {}
     for {set sample 1} {$sample <= 10} {incr sample} {
-        set figures [model::figures [read_text [file join $folder offsets spec $bench ${corner}_sample_$sample run.log]]]
+        set figures [model::figures [files::read_text [file join $folder offsets spec $bench ${corner}_sample_$sample run.log]]]
         if {![dict exists $figures $name]} {
             error "$bench at $corner sample $sample printed no $name"
         }
@@ -32,7 +23,7 @@ proc sample_values {folder bench corner name} {
 set status 0
 foreach corner {tt ss_cold ff_hot} {
     if {[catch {
-        set parameters [model::figures [read_text [file join $folder nominal spec parameters $corner command.log]]]
+        set parameters [model::figures [files::read_text [file join $folder nominal spec parameters $corner command.log]]]
         foreach name {alpha_m alpha_n null_gain_0_db injection_m_uv injection_n_uv} {
             if {![dict exists $parameters $name]} {
                 error "the parameter run at $corner printed no $name"

@@ -1,16 +1,8 @@
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval sequencer {
     variable ports {vdd vss clk rst_n hold preset en ready}
     variable supplies {VDD vdd VSS vss}
-}
-
-proc sequencer::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # a figure printed once as "NAME = INTEGER"

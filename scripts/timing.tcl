@@ -22,7 +22,7 @@ proc quit {message} {
 }
 
 # the derate must have reached the routed constraints
-if {[catch {sequencer::read_text [file join $results 6_final.sdc]} constraints]} {
+if {[catch {files::read_text [file join $results 6_final.sdc]} constraints]} {
     quit $constraints
 }
 foreach line {{set_timing_derate -early 0.9500} {set_timing_derate -late 1.0500}} {
@@ -43,15 +43,15 @@ dict for {corner library} $corners {
     if {[catch {exec openroad -no_init -exit [file join $root scripts corner_slack.tcl] > $log 2>@1} message]} {
         quit "OpenROAD failed at the $corner corner ($message), see $log"
     }
-    if {[catch {sequencer::slack [sequencer::read_text $log] $period_ns} slack]} {
+    if {[catch {sequencer::slack [files::read_text $log] $period_ns} slack]} {
         quit "$corner corner: $slack"
     }
     lappend figures setup_slack_${corner}_ns [dict get $slack setup] hold_slack_${corner}_ns [dict get $slack hold]
 }
 
 if {[catch {
-    sequencer::route_violations [sequencer::read_text [file join $logs 5_2_route.log]] \
-        [sequencer::read_text [file join $logs 5_2_route.json]]
+    sequencer::route_violations [files::read_text [file join $logs 5_2_route.log]] \
+        [files::read_text [file join $logs 5_2_route.json]]
 } violations]} {
     quit $violations
 }

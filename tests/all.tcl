@@ -272,7 +272,7 @@ fails ratio_terms_no_gain {model::ratio_terms 5 10 0 5e-6 10e-6 1e-3 1e-3}
 # figures of the logic bench and the reset test
 proc case_text {name} {
     global cases
-    return [sequencer::read_text [file join $cases $name]]
+    return [files::read_text [file join $cases $name]]
 }
 check bench_pass {sequencer::count [case_text logic_bench_pass.txt] failures} 0
 check bench_three {sequencer::count [case_text logic_bench_three.txt] failures} 3
@@ -354,10 +354,10 @@ check mismatch_worst_negative {lindex [statistics_of {6 -9}] 3} -9
 check mismatch_worst_negative_reversed {lindex [statistics_of {-9 6}] 3} -9
 fails mismatch_one {mismatch::statistics {4}}
 fails mismatch_garbled_value {mismatch::statistics {4 x5}}
-check mismatch_sample {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample.log]]} {-4.25 612.5}
-fails mismatch_sample_missing {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample_missing.log]]}
-fails mismatch_sample_garbled {mismatch::sample [mismatch::read_text [file join $cases mismatch_sample_garbled.log]]}
-fails mismatch_no_log {mismatch::read_text [file join $cases no_such_run.log]}
+check mismatch_sample {mismatch::sample [files::read_text [file join $cases mismatch_sample.log]]} {-4.25 612.5}
+fails mismatch_sample_missing {mismatch::sample [files::read_text [file join $cases mismatch_sample_missing.log]]}
+fails mismatch_sample_garbled {mismatch::sample [files::read_text [file join $cases mismatch_sample_garbled.log]]}
+fails mismatch_no_log {files::read_text [file join $cases no_such_run.log]}
 
 # inputs of the datasheet's plots: the offsets of make mismatch, the noise terms and the histogram bins
 check plots_offsets_known {
@@ -371,7 +371,7 @@ fails plots_offsets_missing {plots::read_offsets [file join $cases no_such_offse
 
 proc noise_terms_of {name} {
     global cases
-    return [plots::noise_terms [plots::read_text [file join $cases $name]]]
+    return [plots::noise_terms [files::read_text [file join $cases $name]]]
 }
 check plots_noise_known {noise_terms_of plots_noise_run.txt} {vn_main_nv 12 vn_phase_a_nv 16 vn_phase_b_nv 15 vn_10k_nv 25}
 foreach case {garbled missing total} {
@@ -395,7 +395,7 @@ proc last_period_window {deck} {
     file delete $path
     set failed [catch {
         deck_figures $deck
-        plots::read_text $path
+        files::read_text $path
     } text]
     file delete $path
     if {$failed} {
