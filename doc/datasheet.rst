@@ -120,8 +120,8 @@ ff_hot, because the null output must then hold Cm about 50 mV from vhold, and th
 13.7 uV. At ss, 1.7 V and 85 C with resistors and capacitors high the follower keeps 6.03 MHz and 72.4 deg
 (project rows ugbw_hot_cap_high and phase_margin_hot_cap_high, same run).
 
-Ripple and start-up
--------------------
+Ripple, start-up and nulling
+----------------------------
 
 The rows below are the project's own, from the same run. The channel figures come from the function bench with
 the 5 mV bridge signal and az_sequencer, the offset figures from the offset bench over its five samples.
@@ -139,7 +139,14 @@ Shortest phase pulse                                     9.87 us     9.90 us    
 p1 and p2 pulses in the 50 nulling cycles                50          50          50          exactly 50
 en from az_sequencer (us)                                110.004     110.004     110.004     110 to 110.05
 ready from az_sequencer (us)                             1110.0      1110.0      1110.0      1110 to 1110.05
+Decay of the phase-A loop a phase                        0.482       0.532       0.551       0.6 max
+Decay of the phase-B loop a phase                        0.520       0.587       0.653       0.6 max, unmet
 =======================================================  ==========  ==========  ==========  ==============
+
+The decays are those that the convergence command measures for a 1 mV step, in phase B from the loop settled on
+the 10 mV injected. The
+phase-B loop is slower than the budget at ss_cold, where alpha_m Cm is largest and the auxiliary pair of the core
+compresses. The channel still reaches its final error within 10 uV by the third period at every corner.
 
 Noise estimate
 --------------
@@ -213,7 +220,9 @@ Sign-off and planted faults
 
 `signoff run` checks the amplifier (signoff/az_opamp.toml) at every corner, and the drawn core
 (signoff/az_core.toml) for DRC, LVS and a block bench of the core alone. Each run also applies its planted faults
-to a copy of the design and must see the named check fail.
+to a copy of the design and must see the named check fail. The run of signoff/az_core.toml ends in SIGNOFF PASS,
+and that of signoff/az_opamp.toml in SIGNOFF OPEN, because the decay of the phase-B loop is the one item that
+fails, and it is listed in signoff/pending.
 
 =====================  ===========================================================  =========================
 Fault                  Change                                                       Caught by

@@ -118,8 +118,9 @@ Per-phase decay at ss_cold
    the 0.6 of the budget, while the first phase decays by 0.587 and a 1 mV step by 0.551. The phase-B loop decays
    by 0.653 a phase at ss_cold (decay_b of the convergence command, core extracted). Both loops are slowest for a
    large step at 1.7 V and -40 C, where the auxiliary pairs compress away from vhold and alpha_m Cm is largest.
-   The line stays unmet and listed in signoff/pending after the three attempts below, each run from a branch of
-   the design with the figures named. None was kept.
+   The project rows nulling_decay_a and nulling_decay_b hold the convergence command's figures to the line at
+   every corner in the sign-off. nulling_decay_b stays unmet and listed in signoff/pending after the three
+   attempts below, each run from a branch of the design with the figures named. None was kept.
 
    1. Every width of az_null 1.25 times larger, so its currents, gm,null and the pair's gm grow together and the
       sampled noise, kT K/(alpha C), stays put. At ss_cold the fourth phase A decayed by 0.588 (null_phase_a,

@@ -58,9 +58,10 @@ path's .noise at 10 kHz to the null amplifier's sampled noise folded by the nois
 over the clock rate. The sequencer's logic bench and reset test give no failed check and no unknown output, and
 the routed sequencer has 46.9 ns of setup and 0.83 ns of hold slack at the slow corner and 48.8 ns and 0.090 ns at
 the fast corner with a 5% derate, with no routing violation. The drawn core has no DRC error and matches its
-schematic. One project row is still open and listed in signoff/pending: the per-phase decay of the nulling
-loops at ss_cold is 0.616 in phase A and 0.653 in phase B against the 0.6 of the budget, after three recorded
-attempts (doc/design_notes.rst).
+schematic. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF OPEN on
+signoff/az_opamp.toml, whose one failing item is the project row nulling_decay_b, listed in signoff/pending: the
+phase-B loop decays by 0.653 a phase at ss_cold against the 0.6 of the budget, after three recorded attempts
+(doc/design_notes.rst).
 
 ## Ports
 
