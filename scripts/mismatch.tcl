@@ -1,32 +1,8 @@
 # offsets of the mismatch samples of make mismatch, nulled and raw, with their statistics per corner
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
 namespace eval mismatch {}
-
-# mean, sample standard deviation, and the value of largest magnitude with its sign
-proc mismatch::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "$count values, at least 2 needed"
-    }
-    set sum 0.0
-    set worst 0.0
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "not a number: $value"
-        }
-        set sum [expr {$sum + $value}]
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] worst $worst]
-}
 
 # the two offsets that the offset bench prints for one sample
 proc mismatch::sample {text} {
@@ -66,7 +42,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts $table "$corner $index $after $before"
             }
             foreach name {nulled raw} {
-                set figures [mismatch::statistics [set $name]]
+                set figures [model::statistics [set $name]]
                 puts [format "%-8s %-7s %2d samples: mean %9.3f uV, sigma %8.3f uV, worst %9.3f uV" $corner $name \
                     [dict get $figures count] [dict get $figures mean] [dict get $figures sigma] [dict get $figures worst]]
             }

@@ -136,22 +136,34 @@ proc model::agreement {first second} {
     return [expr {abs([lindex $first end] - [lindex $second end])}]
 }
 
-# three times the sample standard deviation
-proc model::three_sigma {values} {
+# mean, sample standard deviation, and the value of largest magnitude with its sign
+proc model::statistics {values} {
     set count [llength $values]
     if {$count < 2} {
         error "$count values, at least 2 needed"
     }
     set sum 0.0
+    set worst 0.0
     foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
         set sum [expr {$sum + $value}]
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
     }
     set mean [expr {$sum / $count}]
     set squares 0.0
     foreach value $values {
         set squares [expr {$squares + ($value - $mean) ** 2}]
     }
-    return [expr {3.0 * sqrt($squares / ($count - 1))}]
+    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] worst $worst]
+}
+
+# three times the sample standard deviation
+proc model::three_sigma {values} {
+    return [expr {3.0 * [dict get [statistics $values] sigma]}]
 }
 
 # terms of the optimum-ratio analysis (Dzahini and Ghazlane, section II), all offsets and steps in V:

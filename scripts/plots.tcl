@@ -255,7 +255,7 @@ proc plots::offset_histogram {root offsets} {
             set samples [dict get $offsets $corner $kind]
             lappend values {*}$samples
             append blocks [block ${kind}_$corner $samples]
-            set figures [mismatch::statistics $samples]
+            set figures [model::statistics $samples]
             set title [format "%s (%d): mean %.3g, sigma %.3g" $corner [dict get $figures count] [dict get $figures mean] \
                 [dict get $figures sigma]]
 

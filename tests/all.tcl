@@ -344,7 +344,7 @@ fails fingers_missing {fingers::merge_file [file join $cases no_such_netlist.spi
 
 # statistics and samples of make mismatch
 proc statistics_of {values} {
-    set figures [mismatch::statistics $values]
+    set figures [model::statistics $values]
     return [lmap name {count mean sigma worst} {rounded [dict get $figures $name]}]
 }
 check mismatch_known {statistics_of {1 -3 2}} {3 0 2.64575 -3}
@@ -352,8 +352,8 @@ check mismatch_worst_positive {statistics_of {-4 7 1}} {3 1.33333 5.50757 7}
 check mismatch_worst_reversed {statistics_of {1 7 -4}} {3 1.33333 5.50757 7}
 check mismatch_worst_negative {lindex [statistics_of {6 -9}] 3} -9
 check mismatch_worst_negative_reversed {lindex [statistics_of {-9 6}] 3} -9
-fails mismatch_one {mismatch::statistics {4}}
-fails mismatch_garbled_value {mismatch::statistics {4 x5}}
+fails mismatch_one {model::statistics {4}}
+fails mismatch_garbled_value {model::statistics {4 x5}}
 check mismatch_sample {mismatch::sample [files::read_text [file join $cases mismatch_sample.log]]} {-4.25 612.5}
 fails mismatch_sample_missing {mismatch::sample [files::read_text [file join $cases mismatch_sample_missing.log]]}
 fails mismatch_sample_garbled {mismatch::sample [files::read_text [file join $cases mismatch_sample_garbled.log]]}
