@@ -93,7 +93,7 @@ The corners of the tables are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors
 Electrical characteristics
 --------------------------
 
-The figures come from `signoff run signoff/az_opamp.toml` in the `.ci/run` of the release, in a clean clone.
+The figures come from `signoff run signoff/az_opamp.toml` in the last `.ci/run`, in a clean clone.
 az_core is simulated drawn and extracted with its capacitance, and the other blocks from their schematics. Min and
 Max are taken over the three corners, and over the five fixed-seed mismatch samples of each corner where a row has
 samples. Typ is tt, or the mean of its five samples. The channel is the gain of 100 with a 5 kOhm bridge source
@@ -274,8 +274,9 @@ Application notes
 -----------------
 
 The reference of the gain network and of the load must be the channel's own mid-supply reference, because 50 uA
-of load current through 2 Ohm of common return already shifts the output by 100 uV input-referred. The hold
-capacitors are in the core, so no external part is needed. After the reset is released, preset falls at the fifth
-rising clock edge and nulling starts at the sixth. The channel is within 10 uV of its final error a few clock
-periods later, and ready rises after 50 nulling cycles. A hold stops the phases after a whole phase B and resumes
-with phase A, so the stored corrections are kept.
+of load current through 2 Ohm of common return already shifts the output by 100 uV input-referred (a hand
+calculation). The hold capacitors are in the core, so no external part is needed. After the reset is released,
+preset falls at the fifth rising clock edge and nulling starts at the sixth (en at 110.004 us in the function
+bench of the last .ci/run). The channel is within 10 uV of its final error from the third period, and ready rises
+after 50 nulling cycles (same run). A hold stops the phases after a whole phase B and resumes with phase A, so the
+stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim).

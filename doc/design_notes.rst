@@ -116,31 +116,34 @@ Null correction range
 Per-phase decay at ss_cold
    The fourth phase A after a 5 mV step decays by 0.616 at ss_cold (null_phase_a, make blocks, schematic), above
    the 0.6 of the budget, while the first phase decays by 0.587 and a 1 mV step by 0.551. The phase-B loop decays
-   by 0.653 a phase at ss_cold (decay_b of the convergence command, core extracted). Both loops are slowest for a
-   large step at 1.7 V and -40 C, where the auxiliary pairs compress away from vhold and alpha_m Cm is largest.
+   by 0.653 a phase at ss_cold (decay_b of the convergence command, core extracted). Both loops are slowest with their
+   holds away from vhold at 1.7 V and -40 C, where the auxiliary pairs compress and alpha_m Cm is largest.
    The project rows nulling_decay_a and nulling_decay_b hold the convergence command's figures to the line at
-   every corner in the sign-off. nulling_decay_b stays unmet and listed in signoff/pending after the three
-   attempts below, each run from a branch of the design with the figures named. None was kept.
+   every corner in the sign-off. nulling_decay_b, and null_decay_4 of make blocks, stay unmet and listed in
+   signoff/pending after the three attempts below, each run from a branch of the design with the figures named.
+   None was kept. The block figures of the attempts come from the benches of blocks/blocks.toml on the
+   schematic, run one by one.
 
    1. Every width of az_null 1.25 times larger, so its currents, gm,null and the pair's gm grow together and the
       sampled noise, kT K/(alpha C), stays put. At ss_cold the fourth phase A decayed by 0.588 (null_phase_a,
       schematic) and the convergence command gave decay_a 0.499 and decay_b 0.570 (core extracted). The noise at
       ff_hot fell to 57.4 nV/rtHz (noise, core extracted). But gm,null reached 50.8 uS at ss_cold, past the
-      46 uS of the row null_gm, and gm,null/(alpha_m Cm) reached 90.8 krad/s at ff_hot, past the 84 krad/s of
+      46 uS of the row null_gm, and gm,null/(alpha_m Cm) reached 90.8 krad/s at ff_hot (null_rate, schematic), past the 84 krad/s of
       null_rate_main, which is a third of 2 pi x 4 MHz/100, the stability line of the nulling loop taken at the
       least unity-gain bandwidth that the specification allows.
-   2. Every width of az_null 1.15 times larger. The main-loop rate at ff_hot stayed at 83.7 krad/s and the fourth
-      phase A decayed by 0.598, but decay_b was 0.603 (convergence at ss_cold, core extracted) and gm,null
-      46.2 uS at ss_cold (null_rate, make blocks, schematic).
+   2. Every width of az_null 1.15 times larger. The main-loop rate at ff_hot stayed at 83.7 krad/s (null_rate,
+      schematic) and the fourth phase A decayed by 0.598 (null_phase_a, schematic), but decay_b was 0.603
+      (convergence at ss_cold, core extracted) and gm,null 46.2 uS at ss_cold (null_rate, schematic).
    3. The main auxiliary tail M14 at W=15 instead of 13, which lowers alpha_m and so alpha_m Cm. decay_b at
       ss_cold fell from 0.640 to 0.582 (convergence with --schematic, both runs on the schematic), about 0.595
       on the extracted core if the difference carries over, but alpha_m fell to 4.19 at ff_hot (correction,
-      make blocks), under the 4.5 of the row alpha, and phase A is unchanged.
+      schematic), under the 4.5 of the row alpha, and phase A is unchanged.
 
    Phase B needs the null amplifier about 1.16 times larger, by the two runs above, where gm,null is already past
    its row and the main-loop rate reaches its line at ff_hot. The auxiliary pair of the core cannot take more
-   overdrive to compress less, because its headroom at ss_cold is 3.9 mV above its line (operating). The
-   channel is still within 10 uV of its final error from the third period on at every corner (function).
+   overdrive to compress less, because its headroom at ss_cold is 3.9 mV above its line (operating, make blocks,
+   schematic). The channel is still within 10 uV of its final error from the third period on at every corner
+   (function, last .ci/run, core extracted).
 
 Clock generator
 ---------------

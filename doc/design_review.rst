@@ -74,7 +74,8 @@ and are handled the same way.
      - About 40 long runs at reltol 1e-4 on the extracted core overrun 30 minutes on 8 cores.
      - medium
      - At most 2 min a long run, at most 200 CPU-min a CI run, circuit faults aimed at short benches.
-     - the timed ss_cold offset run and the timed CI run in the design notes.
+     - the timed ss_cold offset run, the timed function runs at ss_cold and ff_hot (2 min 3 s and 1 min 59 s of
+       wall time, at the limit) and the timed CI run in the design notes.
    * - S1
      - S1 is in series with the null input in both phases. Allowed 500 kOhm in weak inversion at ss_cold, its
        thermal noise alone folds to about 80 nV/rtHz, and the noise bench did not include it.
@@ -123,8 +124,8 @@ architecture.
      - Breakpoints 12.5 ns apart through 250 ns after every clk edge keep the step at 5 ns or less over the dead
        time and both phase edges (benches/channel.spice).
      - function and offset print p1_pulses, p2_pulses and shortest_phase_us; project rows phase_a_pulses,
-       phase_b_pulses, shortest_phase and their offset rows at every corner; the tolerance run of the per-cycle
-       trajectory in the design notes.
+       phase_b_pulses, shortest_phase and their offset rows at every corner; make tolerance at ff_hot on the
+       per-cycle trajectory, core extracted, recorded in the design notes.
    * - V3
      - The discharged dummies pulled vhold from 0.286 to 0.120 V at the first phase A at ss_cold, Cm slewed from
        0 V, and the channel was within 3 uV only by cycle 21 to 25.
@@ -150,7 +151,8 @@ architecture.
      - medium
      - The analysis is written down at every corner from the block benches, with the chosen ratios and the reason
        where they leave the optimum.
-     - make ratio, recorded in the design notes.
+     - make ratio, core extracted, with its predicted residual set against three sigma of the 30 samples of make
+       mismatch, recorded in the design notes.
    * - V7
      - The block benches took alpha_m Cm as a number typed per corner.
      - low

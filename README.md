@@ -61,7 +61,8 @@ the fast corner with a 5% derate, with no routing violation. The drawn core has 
 schematic. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF OPEN on
 signoff/az_opamp.toml, whose one failing item is the project row nulling_decay_b, listed in signoff/pending: the
 phase-B loop decays by 0.653 a phase at ss_cold against the 0.6 of the budget, after three recorded attempts
-(doc/design_notes.rst).
+(doc/design_notes.rst). The list also holds the block row null_decay_4 of `make blocks` (0.616 at ss_cold,
+schematic), the same budget for phase A after a 5 mV step.
 
 ## Ports
 
