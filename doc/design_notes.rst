@@ -310,8 +310,9 @@ CPU time
    function bench with the routed sequencer in d_cosim, took 2 min 3 s of wall time and 2 min 0 s of CPU at
    ss_cold and 1 min 59 s and 1 min 56 s at ff_hot (signoff sim function, one run a corner, on an otherwise idle
    machine), at the limit of the budget. The last whole .ci/run, with the flow, both configurations, their four
-   planted faults and the own tests, took 13 min 45 s of wall time and 55 CPU-min on 8 cores in a clean clone
-   with an empty HOME, against 30 min and 200 CPU-min. The run with the drawn core had taken 13 min 6 s and
+   planted faults and the own tests, took 12 min 33 s of wall time and 49 CPU-min on 8 cores in a fresh clone
+   with an empty HOME, against 30 min and 200 CPU-min (13 min 45 s and 55 CPU-min in the run before it, on a
+   busier machine). The run with the drawn core had taken 13 min 6 s and
    52 CPU-min, before the raw offset and the two decay rows.
 
 Block benches and crossings
