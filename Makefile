@@ -117,11 +117,16 @@ ratio: netlists layout extracted
 	  --out build/ratio/offsets
 	tclsh scripts/ratio.tcl build/ratio
 
-# the convergence trajectory at reltol 1e-4 and 1e-5, outside CI; recorded in doc/design_notes.rst
+# the offset bench with no mismatch sample at reltol 1e-4 and 1e-5 at every corner, outside CI; recorded in
+# doc/design_notes.rst
 tolerance: netlists layout extracted
-	signoff sim model/model.toml convergence convergence_fine --corner $(CORNER) -j 2 --out build/tolerance
-	tclsh scripts/tolerance.tcl build/tolerance/spec/convergence/$(CORNER)/transistor_cycles.txt \
-	  build/tolerance/spec/convergence_fine/$(CORNER)/transistor_cycles.txt
+	signoff sim signoff/az_opamp.toml offset --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/tolerance/coarse
+	signoff sim tolerance/tolerance.toml offset --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/tolerance/fine
+	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; \
+	  tclsh scripts/tolerance.tcl build/tolerance/coarse/spec/offset/$$corner/cycles.txt \
+	    build/tolerance/fine/spec/offset/$$corner/cycles.txt || exit 1; done
 
 clean:
 	rm -rf build

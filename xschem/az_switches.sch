@@ -31,13 +31,13 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=nip}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {wide, weak inversion at 0.9 V on ss cold} 150 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Ms2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Ms2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l9 lab=p1}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l10 lab=nout}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=cn}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
-T {wide for low ron, whose noise rises above 100 kHz} 150 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Ms2r L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as s3 in the core: each leaves on nout the charge that the other takes back} 150 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Ms2r L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l13 lab=p1}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l14 lab=vhold}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l15 lab=cnr}
