@@ -145,6 +145,33 @@ Per-phase decay at ss_cold
    schematic). The channel is still within 10 uV of its final error from the third period on at every corner
    (function, last .ci/run, core extracted).
 
+Systematic offset
+-----------------
+
+Charge carried by nout
+   With no mismatch sample the offset bench gave -1.63, -1.27 and -2.12 uV at tt, ss_cold and ff_hot (signoff sim
+   offset --samples 0 --schematic), the same sign at every corner, and the null amplifier settled with inp - inn at
+   +1.70 uV over phase B at tt. The steps of the holds when their switches open, under 0.2 uV input-referred, do not
+   explain it. A copy of the offset bench that probed the last clock period at tt showed nout falling by 21 mV
+   when S2 opened at the end of phase A and by 12 mV when S3 opened at the end of phase B, with no recovery in the
+   dead time, and Cm falling by 2.4 uV when S3 closed. Each switch leaves half of its channel charge on nout,
+   which floats in the dead time, and that charge joins the other hold when the next switch closes. S2 was W=1
+   and S3 W=0.5, so each cycle moved a net charge of about half of S3's channel from Cn to Cm, and the null
+   amplifier had to return it in phase B with a mean input error of about 1.7 uV. The runs were made one change at
+   a time on the schematic with no mismatch sample:
+
+   ======================================== ========= ========= =========
+   Change                                   tt        ss_cold   ff_hot
+   ======================================== ========= ========= =========
+   none                                     -1.63 uV  -1.27 uV  -2.12 uV
+   S2 and S2' W=0.5, as S3                  -0.13 uV  -0.04 uV  -0.36 uV
+   S3 and S3' W=1, as S2 (S2 unchanged)     -0.20 uV
+   ======================================== ========= ========= =========
+
+   Either way the charge that each switch leaves on nout is taken back by the other. A half-size dummy on nout
+   would not do for S3, whose half would be narrower than the kit's minimum width, and the core is drawn, so S2
+   and S2' are now W=0.5 like S3 and S3'.
+
 Clock generator
 ---------------
 
