@@ -231,27 +231,50 @@ stack $vhold_mid $vhold_y m3 m4
 stack $vhold_end $vhold_y m3 m4
 hwire m4 $vhold_mid [expr {$vhold_end + 3}] $vhold_y 0.6
 
-# gates: p2 in metal2 and preset in metal3, both from the west and north of the row
+# gates: p2 in metal2 and preset in metal3, north from the middle of the row and then west to the edge
+# 12 um clear of nout, beyond the extraction's 8 um halo
 set p2_y [expr {[dict get $s3 pad_y] + 1.2}]
 set preset_y [expr {$p2_y + 1.2}]
-foreach placed [list $s3 $s3_dummy] {
-    set x [dict get $placed x]
-    via via1 $x [expr {[dict get $placed pad_y] + 0.03}]
-    path m2 0.26 $x [dict get $placed pad_y] $x $p2_y
+set clock_x $vhold_mid
+set clock_y [expr {$switch_cy + 12}]
+
+# the p2 vias stand off the gate pads towards the hold side, since the pad of S3 already lies beside its
+# drain on nout; S3' mirrors it so that cm and cmr see the same p2
+set p2_offset 0.3
+foreach placed [list $s3 $s3_dummy] sign {1 -1} {
+    set pad [dict get $placed x]
+    set tap_x($sign) [expr {$pad + $sign * $p2_offset}]
+    hwire m1 $pad $tap_x($sign) [dict get $placed pad_y] 0.23
+    via via1 $tap_x($sign) [expr {[dict get $placed pad_y] + 0.03}]
+    path m2 0.26 $tap_x($sign) [dict get $placed pad_y] $tap_x($sign) $p2_y
 }
-path m2 0.3 [expr {$array_x1 + 0.65}] $p2_y [dict get $s3_dummy x] $p2_y
+path m2 0.3 $tap_x(1) $p2_y $tap_x(-1) $p2_y
+path m2 0.3 $clock_x $p2_y $clock_x $clock_y [expr {$array_x1 + 0.65}] $clock_y
 foreach placed [list $preset_cm $preset_cmr] {
     set x [dict get $placed x]
     via via1 $x [expr {[dict get $placed pad_y] + 0.03}]
     via via2 $x [expr {[dict get $placed pad_y] + 0.03}]
     path m3 0.3 $x [dict get $placed pad_y] $x $preset_y
 }
-path m3 0.3 [expr {$array_x1 + 0.65}] $preset_y [dict get $preset_cmr x] $preset_y
+path m3 0.3 [dict get $preset_cm x] $preset_y [dict get $preset_cmr x] $preset_y
+path m3 0.3 $clock_x $preset_y $clock_x [expr {$clock_y + 1.2}] [expr {$array_x1 + 0.65}] [expr {$clock_y + 1.2}]
 
 # switch rings to the array's bottom plates
 set switch_tie [dict get $s3 ring_x1]
 stack $switch_tie [expr {$switch_cy - 0.5}] m1 m3
 vwire m3 $switch_tie [expr {$array_y2 - 2}] [expr {$switch_cy - 0.5}] 0.4
+
+# nout leaves west in metal2 between vss lines in metal2, under a vss plate in metal3 that joins the tie
+# of the switch rings
+set shield_x2 [expr {$switch_tie + 0.2}]
+foreach offset {-0.6 0.6} {
+    set y [expr {$switch_cy + $offset}]
+    hwire m2 [expr {$array_x1 + 0.5}] [expr {$switch_tie - 0.4}] $y 0.3
+    for {set x [expr {$array_x1 + 2}]} {$x < $switch_tie - 1} {set x [expr {$x + 4}]} {
+        via via2 $x $y 0 0
+    }
+}
+hwire m3 [expr {$array_x1 + 0.5}] $shield_x2 $switch_cy 1.8
 
 # auxiliary pair, common-centroid in its own well on aux_source
 lassign $size(M12) device total length fingers
@@ -550,8 +573,8 @@ pin inp m3 [expr {$inp_x - 0.2}] [expr {$gate_top(1)}] [expr {$inp_x + 0.2}] [ex
 pin inn m3 [expr {$inn_x - 0.2}] [expr {$gate_bottom(0) - 0.4}] [expr {$inn_x + 0.2}] [expr {$gate_bottom(0)}] 4
 pin vhold m4 [expr {$vhold_end + 2.4}] [expr {$vhold_y - 0.3}] [expr {$vhold_end + 3}] [expr {$vhold_y + 0.3}] 5
 pin nout m2 [expr {$array_x1 + 0.5}] [expr {$switch_cy - 0.13}] [expr {$array_x1 + 0.9}] [expr {$switch_cy + 0.13}] 6
-pin p2 m2 [expr {$array_x1 + 0.5}] [expr {$p2_y - 0.15}] [expr {$array_x1 + 0.9}] [expr {$p2_y + 0.15}] 7
-pin preset m3 [expr {$array_x1 + 0.5}] [expr {$preset_y - 0.15}] [expr {$array_x1 + 0.9}] [expr {$preset_y + 0.15}] 8
+pin p2 m2 [expr {$array_x1 + 0.5}] [expr {$clock_y - 0.15}] [expr {$array_x1 + 0.9}] [expr {$clock_y + 0.15}] 7
+pin preset m3 [expr {$array_x1 + 0.5}] [expr {$clock_y + 1.05}] [expr {$array_x1 + 0.9}] [expr {$clock_y + 1.35}] 8
 pin vbp m2 [expr {[dict get $fold_out x] - 0.2}] [expr {$vbp_y - 0.15}] [expr {[dict get $fold_out x] + 0.2}] [expr {$vbp_y + 0.15}] 9
 pin vbpc m2 [expr {[dict get $cascode_p_out x] - 0.2}] [expr {$track_vbpc - 0.15}] [expr {[dict get $cascode_p_out x] + 0.2}] [expr {$track_vbpc + 0.15}] 10
 pin vbn m3 [expr {$vbn_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$vbn_x + 0.2}] $top_edge 11
