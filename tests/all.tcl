@@ -6,6 +6,7 @@ source [file join $root scripts model.tcl]
 
 source [file join $root scripts sequencer.tcl]
 source [file join $root scripts fingers.tcl]
+source [file join $root scripts coupling.tcl]
 source [file join $root scripts mismatch.tcl]
 source [file join $root scripts plots.tcl]
 
@@ -341,6 +342,27 @@ check fingers_rest_kept {regexp -all -line {^(X5 da vss|Cw0 da db)} $merged_text
 fails fingers_garbled {merged_devices fingers_garbled.spice}
 fails fingers_bare {merged_devices fingers_bare.spice}
 fails fingers_missing {fingers::merge_file [file join $cases no_such_netlist.spice] [file join $cases unused.spice]}
+
+# clock couplings into the null path in fF: pairs in either order and summed, holds less their dummies
+proc coupling_figure {name figure} {
+    return [format %.4g [dict get [coupling::figures [case_text $name]] $figure]]
+}
+check coupling_summed {coupling_figure coupling_known.spice p2_nout_ff} 0.018
+check coupling_hold {coupling_figure coupling_known.spice p2_cm_cmr_ff} 0.25
+check coupling_hold_swapped {coupling_figure coupling_swapped.spice p2_cm_cmr_ff} -0.25
+check coupling_one_side {coupling_figure coupling_swapped.spice preset_cm_cmr_ff} -0.04
+check coupling_scaled {coupling_figure coupling_known.spice p1_nip_ff} 0.03
+check coupling_continued {coupling_figure coupling_known.spice p1_cn_cnr_ff} 0.05
+check coupling_absent {coupling_figure coupling_known.spice preset_nout_ff} 0
+check coupling_names {dict keys [coupling::figures [case_text coupling_known.spice]]} \
+    {p2_nout_ff p2_nip_ff p2_cm_cmr_ff p2_cn_cnr_ff preset_nout_ff preset_nip_ff preset_cm_cmr_ff\
+    preset_cn_cnr_ff p1_nout_ff p1_nip_ff p1_cm_cmr_ff p1_cn_cnr_ff}
+check coupling_report {lindex [split [coupling::report [file join $cases coupling_known.spice]] \n] 0} \
+    {p2_nout_ff = 0.01800}
+fails coupling_missing {coupling::report [file join $cases no_such_netlist.spice]}
+fails coupling_garbled {coupling::figures [case_text coupling_garbled.spice]}
+fails coupling_bare {coupling::figures [case_text coupling_bare.spice]}
+fails coupling_half_pair {coupling::figures [case_text coupling_half_pair.spice]}
 
 # statistics and samples of make mismatch
 proc statistics_of {values} {
