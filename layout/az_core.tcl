@@ -231,25 +231,25 @@ stack $vhold_mid $vhold_y m3 m4
 stack $vhold_end $vhold_y m3 m4
 hwire m4 $vhold_mid [expr {$vhold_end + 3}] $vhold_y 0.6
 
-# gates: p2 in metal2 and preset in metal3, north from the middle of the row and then west to the edge
-# 12 um clear of nout, beyond the extraction's 8 um halo
-set p2_y [expr {[dict get $s3 pad_y] + 1.2}]
-set preset_y [expr {$p2_y + 1.2}]
+# gates: p2 in metal2 up from each of S3 and S3', preset in metal3 up the middle of the row, then both west
+# to the edge 12 um clear of nout, beyond the extraction's 8 um halo, and 4 um apart
+set preset_y [expr {[dict get $s3 pad_y] + 2.4}]
 set clock_x $vhold_mid
 set clock_y [expr {$switch_cy + 12}]
+set preset_track [expr {$clock_y + 4}]
 
 # the p2 vias stand off the gate pads towards the hold side, since the pad of S3 already lies beside its
 # drain on nout; S3' mirrors it so that cm and cmr see the same p2
 set p2_offset 0.3
 foreach placed [list $s3 $s3_dummy] sign {1 -1} {
     set pad [dict get $placed x]
-    set tap_x($sign) [expr {$pad + $sign * $p2_offset}]
-    hwire m1 $pad $tap_x($sign) [dict get $placed pad_y] 0.23
-    via via1 $tap_x($sign) [expr {[dict get $placed pad_y] + 0.03}]
-    path m2 0.26 $tap_x($sign) [dict get $placed pad_y] $tap_x($sign) $p2_y
+    set x [expr {$pad + $sign * $p2_offset}]
+    hwire m1 $pad $x [dict get $placed pad_y] 0.23
+    via via1 $x [expr {[dict get $placed pad_y] + 0.03}]
+    path m2 0.26 $x [dict get $placed pad_y] $x $clock_y
+    set riser($sign) $x
 }
-path m2 0.3 $tap_x(1) $p2_y $tap_x(-1) $p2_y
-path m2 0.3 $clock_x $p2_y $clock_x $clock_y [expr {$array_x1 + 0.65}] $clock_y
+path m2 0.3 $riser(-1) $clock_y [expr {$array_x1 + 0.65}] $clock_y
 foreach placed [list $preset_cm $preset_cmr] {
     set x [dict get $placed x]
     via via1 $x [expr {[dict get $placed pad_y] + 0.03}]
@@ -257,7 +257,7 @@ foreach placed [list $preset_cm $preset_cmr] {
     path m3 0.3 $x [dict get $placed pad_y] $x $preset_y
 }
 path m3 0.3 [dict get $preset_cm x] $preset_y [dict get $preset_cmr x] $preset_y
-path m3 0.3 $clock_x $preset_y $clock_x [expr {$clock_y + 1.2}] [expr {$array_x1 + 0.65}] [expr {$clock_y + 1.2}]
+path m3 0.3 $clock_x $preset_y $clock_x $preset_track [expr {$array_x1 + 0.65}] $preset_track
 
 # switch rings to the array's bottom plates
 set switch_tie [dict get $s3 ring_x1]
@@ -574,7 +574,7 @@ pin inn m3 [expr {$inn_x - 0.2}] [expr {$gate_bottom(0) - 0.4}] [expr {$inn_x + 
 pin vhold m4 [expr {$vhold_end + 2.4}] [expr {$vhold_y - 0.3}] [expr {$vhold_end + 3}] [expr {$vhold_y + 0.3}] 5
 pin nout m2 [expr {$array_x1 + 0.5}] [expr {$switch_cy - 0.13}] [expr {$array_x1 + 0.9}] [expr {$switch_cy + 0.13}] 6
 pin p2 m2 [expr {$array_x1 + 0.5}] [expr {$clock_y - 0.15}] [expr {$array_x1 + 0.9}] [expr {$clock_y + 0.15}] 7
-pin preset m3 [expr {$array_x1 + 0.5}] [expr {$clock_y + 1.05}] [expr {$array_x1 + 0.9}] [expr {$clock_y + 1.35}] 8
+pin preset m3 [expr {$array_x1 + 0.5}] [expr {$preset_track - 0.15}] [expr {$array_x1 + 0.9}] [expr {$preset_track + 0.15}] 8
 pin vbp m2 [expr {[dict get $fold_out x] - 0.2}] [expr {$vbp_y - 0.15}] [expr {[dict get $fold_out x] + 0.2}] [expr {$vbp_y + 0.15}] 9
 pin vbpc m2 [expr {[dict get $cascode_p_out x] - 0.2}] [expr {$track_vbpc - 0.15}] [expr {[dict get $cascode_p_out x] + 0.2}] [expr {$track_vbpc + 0.15}] 10
 pin vbn m3 [expr {$vbn_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$vbn_x + 0.2}] $top_edge 11
