@@ -1,5 +1,5 @@
 step of V(cm) - V(cmr) when S3 and S3' open, with nout tied to vhold so that only the drawing can split them
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 method=gear
+.options reltol=1e-6 vntol=1e-10 abstol=1e-12 chgtol=1e-16 method=gear
 
 vsupply vdd 0 {vdd}
 
