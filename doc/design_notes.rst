@@ -190,8 +190,9 @@ its own bottom plate. The 112 active units form 16 columns of 7 in the column or
 so that Cm and Cm' share one centroid. Each column is strapped in metal5. The cm columns step down to metal4
 just north of the array and pass under the cmr bus in metal5 to reach the cm bus in metal4. S3, the two
 preset switches and S3' sit in one row above the west end of the buses, in the order S3, M19, M20, S3', each
-pair mirrored about the row's centre. p2 and preset reach them from the west edge on the north side of the
-row, and the hold nodes leave on the south side, so no clock line crosses cm or cmr. North of the buses, and
+pair mirrored about the row's centre. p2 rises from S3 and from S3', and preset from the middle of the row.
+Both reach the west edge 12 um north of nout, which leaves west between vss lines under a vss plate. The hold
+nodes leave on the south side of the row, so no clock line crosses cm or cmr. North of the buses, and
 mirrored about the cell's centre line, lie the auxiliary pair (one row a b b a ... of 72 fingers and two end
 dummies in an n-well on aux_source, with M14 in a well of its own), the primary pair (two rows of 32
 fingers in the same order, the second row mirrored, with two end dummies each), then M10 M8 M3 M9 M11, and
@@ -200,8 +201,50 @@ outer source, so LVS drops them.
 
 The cell is 573.5 x 364.5 um (209,000 um2), and Magic finds 11.1 pF of wiring, mostly the 80 fF of
 metal4 to metal3 beside each capacitor unit. The step of V(cm) - V(cmr) when p2 falls, with nout tied to
-vhold so that only the drawing can split the two holds (core_injection), is -0.026 to -0.036 uV over the
-three corners on the extracted core (.ci/run of the commit that brought the drawn core).
+vhold so that only the drawing can split the two holds (core_injection), is -0.023 to -0.032 uV over the
+three corners on the extracted core (signoff run signoff/az_core.toml after the clock lines were moved away
+from nout).
+
+Clock coupling into nout
+   The first drawn core brought p2 in metal2 from the west edge 1.7 um beside nout for about 23 um, and the
+   extraction held 0.70 fF between them. The charge of each rising p2 edge joined Cm when S3 closed, and the
+   offset with no mismatch sample at tt was +4.02 uV with the core extracted against -1.63 uV on the schematic.
+   p2 now rises in metal2 from S3 and from S3', preset in metal3 from the middle of the row, and both run west
+   to the edge 12 um clear of nout, beyond the extraction's 8 um halo. nout leaves west in metal2 between two vss
+   lines in metal2 under a vss plate in metal3. The extraction holds 0.019 fF from p2 to nout and none from
+   preset. Of that, 0.016 fF lies inside the kit's cell of S3 between its gate pad and its drain contact (Magic
+   on the cell alone), so the p2 via stands 0.3 um off the pad on the side of cm, and S3' mirrors it. Both
+   clock lines see cm and cmr within 0.0021 fF (coupling rows of signoff run signoff/az_core.toml). Before S2
+   was resized (see Charge carried by nout), the offset with no mismatch sample lay within 0.09 uV of the
+   schematic at every corner (signoff sim offset --samples 0), about what 0.019 fF from a 1.8 V edge gives at
+   1 uV for every 0.35 fC.
+
+   ========= ========= =========
+   Corner    Schematic Extracted
+   ========= ========= =========
+   tt        -1.633 uV -1.547 uV
+   ss_cold   -1.272 uV -1.183 uV
+   ff_hot    -2.119 uV -2.049 uV
+   ========= ========= =========
+
+   With both repairs the offset with no mismatch sample is +0.011, +0.095 and -0.211 uV at tt, ss_cold and
+   ff_hot with the core extracted (signoff sim offset --samples 0, before the rework of the null amplifier and
+   the output stage).
+
+Injection on Cm
+   The model took dV_cm from a bench that held nout at vhold from an ideal source. That source takes up the
+   charge S3 releases on its nout side, and the step read -0.02 uV, while the offset bench showed V(cm) - V(cm')
+   stepping by -1.06 uV at the last p2 edge. The injection deck now settles the channel in phase B as the
+   phase_b deck does, with the null amplifier driving nout through S3 and Cn and Cn' held by preset, and lets
+   p2 fall in 1 ns. The step is -0.90, -0.45 and -1.51 uV at tt, ss_cold and ff_hot with the core extracted,
+   and within 0.03 uV of that on the schematic. The model's residual after 10 mV injected is then 14.46, 14.96
+   and 13.86 uV against 12.99, 13.47 and 12.00 uV for the transistors, an agreement of 1.47 to 1.86 uV where it
+   was 3.09 to 3.78 uV (signoff sim convergence, core extracted, before S2 was resized). The core's own
+   configuration lists az_core alone, and a deck there that instantiates az_null stops on an unknown subcircuit,
+   so core_injection still holds nout at vhold and measures only the split of the drawing. With the redrawn core
+   it stopped at ss_cold with a time step too small at a corner of the p2 edge, on the branch current of the
+   ideal preset source. It now takes the abstol of 1e-12 and chgtol of 1e-16 of null_injection, which leave its
+   tt figure unchanged to five digits.
 
 Sizes from the bias rework
    The core was first drawn with the sizes of the first cut. With the auxiliary pair at W=360 in 72 fingers of
