@@ -43,7 +43,7 @@ let aux_headroom_mv = (v(vdd) - 0.1 - v(vhold) - alpha_gm*15m - abs(@m.xcore.xm1
 
 ac lin 1 1e3 1e3
 let unit = mag(i(vunit))/(2*pi*1e3)
-let cc = 5*unit
+let cc = 6*unit
 let cm_pf = 56*unit*1e12
 let alpha_cm_pf = op1.alpha_gm*cm_pf
 let ugbw_gm_mhz = op1.@m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]/(2*pi*cc)/1e6
