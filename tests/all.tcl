@@ -120,6 +120,20 @@ check channel_known_swapped {channel_figures channel_known_swapped.spice} {30 12
 fails channel_missing_start {channel_figures channel_missing_start.spice}
 fails channel_open_pulse {channel_figures channel_open_pulse.spice}
 
+# figures of an overload run, on known waveforms with the last departure above and below the level before it
+proc overload_figures {deck} {
+    set values {}
+    foreach value [deck_figure $deck {recovery_periods cm_shift_mv error_before_uv out_below_rail_mv}] {
+        lappend values [format %.3g $value]
+    }
+    return $values
+}
+check overload_known {overload_figures overload_known.spice} {6 50 4 30}
+check overload_swapped {overload_figures overload_swapped.spice} {6 -50 4 30}
+check overload_unrecovered {overload_figures overload_unrecovered.spice} {9 50 4 30}
+fails overload_missing {overload_figures overload_missing.spice}
+fails overload_garbled {overload_figures overload_garbled.spice}
+
 # model on hand-set parameters, against the closed form of its own equations
 set model_build [file join $root build tests]
 file mkdir $model_build
