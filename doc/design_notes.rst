@@ -23,8 +23,22 @@ Phase margin with stacked folding sources
 
 Nulling resistor
    With Rz near 0.7 kOhm the follower's margin was 56 deg at ff_hot. Rz is now about 1.6 kOhm, which puts the
-   left-half-plane zero near 12 MHz and gives 60 to 77 deg over the corners and crossings (follower, in the
-   CI sign-off run and in make crossings).
+   left-half-plane zero near 12 MHz and gave 60 to 77 deg over the corners and crossings on the schematic
+   (follower, in the CI sign-off run and in make crossings of that design). Drawing the core took that margin
+   down again (see Phase margin with res and cap low).
+
+Phase margin with res and cap low
+   With five Miller units, Rz of W=1.41, L=6 and the output stage at 300 uA, the follower gave 58.0 deg at ff_hot
+   and 55.7 deg at ss, 1.7 V, -40 C with res and cap low (follower, core extracted), under the 60 deg of the
+   budget. There the low MIM capacitance puts the crossover nearest the non-dominant poles. A longer Rz alone
+   helps those corners but raises the loop gain above the zero, gm1 (Rz - 1/gm2), which is highest at ss_cold.
+   With Rz L=9 and 76 source units the crossover at ss_cold moved out onto that shelf and the margin fell to
+   55.8 deg (trial on the same netlists). Cc is now six units and Rz L=8. The smaller M1 (W=100, L=0.5) and fifty
+   source units (250 uA) lower gm2, which lowers the shelf, and M1 loads o1 less. The follower gives 69.5 to
+   87.2 deg and 5.90 to 10.37 MHz over the three corners and four crossings (signoff sim follower, core extracted,
+   before the rework of the null amplifier), and the gain margin at ss_cold rose from 6.8 to 7.3 dB (read from
+   the follower's loop data). The output stage keeps 28.0 dB of gain and an output pole 8.85 times the
+   unity-gain frequency at ff_hot (output_stage_gain and output_pole, make blocks benches, schematic).
 
 Cascode bias at ss_cold
    vbpc left a W=4, L=1 cascode's source only 45 mV above VDSsat at ss_cold. The triode device of the vbpc
