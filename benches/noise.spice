@@ -62,8 +62,9 @@ end
 let vn_main = vecmax(inoise_spectrum*at_10k)
 set vn_main_value = "$&vn_main"
 
-* null amplifier white level, S1 conducting
-noise v(nout_a) vnull dec 20 10k 1meg
+* null amplifier white level, S1 conducting, taken on Cn: the null output is a current source, so the thermal
+* noise of S2's channel appears across S2 alone and never reaches the hold that is sampled
+noise v(cn_a) vnull dec 20 10k 1meg
 setplot previous
 let vn_null = vecmin(inoise_spectrum)
 set vn_null_value = "$&vn_null"
