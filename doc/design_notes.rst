@@ -93,6 +93,32 @@ Noise factor of the null amplifier
    to 56 units and Cn and Cn' to 38 units, so that alpha C of each hold is at least 420 pF at ff_hot, and
    gm,null rose to 30 to 39 uS to keep both loop rates between 51 and 84 krad/s.
 
+Noise factor of the null amplifier, second rework
+   The estimate was 58.0 nV/rtHz at ff_hot with K = 2.71 (noise, core extracted), against the 51 nV/rtHz of the
+   budget. The per-device contributions of .noise at 200 kHz (schematic) put the pair at 37% of the null
+   amplifier's input noise, the mirror under nout at 33%, S2's channel at 8% and the auxiliary pair, the folding
+   sources and the bias at the rest. The dumps now take nine tenths of the signal current, so gm,null is a
+   tenth of the pair's, and the pair carries about 17.5 uA a side at tt at W=400, L=4, still in weak inversion at
+   ff_hot. The null amplifier draws about 58 uA. The mirror then carries half of the noise, because its current
+   is set by the auxiliary pair and by the cascode share, and it has no headroom left for degeneration. The noise
+   bench now takes the null amplifier's white level on Cn instead of nout, because the null output is a current
+   source and S2's own channel noise appears across S2 alone, never on the hold that is sampled. The old design
+   gives 55.8 nV/rtHz at ff_hot this way and the new one 51.3 nV/rtHz the old way. K is now 1.50, 1.52 and 1.65
+   at tt, ss_cold and ff_hot, and the estimate is 39.1, 32.5 and 48.6 nV/rtHz (noise, core extracted, with S2
+   at W=0.5), and 34.9 to 47.3 nV/rtHz at the four crossings before S2 was resized (noise of crossings.toml).
+
+Cascode share of the fold current
+   With the folding sources a nineteenth over the pair, the cascode currents of the null amplifier were 0.09 uA
+   at ss_cold. They ran out at 36 to 46 mV on Cn, and the correction range failed (null_correction, schematic).
+   The auxiliary pair's current enters below the NMOS cascodes at full strength, while the pair's current
+   reaches them divided by the dump. The sources now carry a tenth more than the pair, and the range is 5.06 mV
+   at ss_cold.
+
+S2 width for noise
+   S2 at W=3 took its share of the null amplifier's noise from 8% to 4% but moved the phase-A injection at tt
+   from -0.38 to -1.68 uV input-referred (null_injection, schematic), which adds to the systematic offset, and
+   S2 was later made as small as S3 (Charge carried by nout).
+
 Current of stacked sources
    Stacked vbp units lost about 20% of their current to body effect, and the cascode current left after the
    pair swung from 0.33 to 0.72 uA over the corners (null_gain). Narrow pfet_01v8 devices at vbp also carry up
@@ -128,15 +154,14 @@ Null correction range
    the phase-A loop is faster.
 
 Per-phase decay at ss_cold
-   The fourth phase A after a 5 mV step decays by 0.616 at ss_cold (null_phase_a, make blocks, schematic), above
-   the 0.6 of the budget, while the first phase decays by 0.587 and a 1 mV step by 0.551. The phase-B loop decays
-   by 0.653 a phase at ss_cold (decay_b of the convergence command, core extracted). Both loops are slowest with their
-   holds away from vhold at 1.7 V and -40 C, where the auxiliary pairs compress and alpha_m Cm is largest.
-   The project rows nulling_decay_a and nulling_decay_b hold the convergence command's figures to the line at
-   every corner in the sign-off. nulling_decay_b, and null_decay_4 of make blocks, stay unmet and listed in
-   signoff/pending after the three attempts below, each run from a branch of the design with the figures named.
-   None was kept. The block figures of the attempts come from the benches of blocks/blocks.toml on the
-   schematic, run one by one.
+   Before the second rework of the null amplifier the fourth phase A after a 5 mV step decayed by 0.616 at
+   ss_cold (null_phase_a, make blocks, schematic), above the 0.6 of the budget, and the phase-B loop by 0.653 a
+   phase (decay_b of the convergence command, core extracted). Both loops are slowest with their holds away from
+   vhold at 1.7 V and -40 C, where the auxiliary pairs compress and alpha_m Cm is largest. The project rows
+   nulling_decay_a and nulling_decay_b hold the convergence command's figures to the line at every corner in the
+   sign-off. Four attempts were made, each run from a branch of the design with the figures named. The first
+   three were not kept, and the fourth is the present null amplifier. The block figures of the attempts come
+   from the benches of blocks/blocks.toml on the schematic, run one by one.
 
    1. Every width of az_null 1.25 times larger, so its currents, gm,null and the pair's gm grow together and the
       sampled noise, kT K/(alpha C), stays put. At ss_cold the fourth phase A decayed by 0.588 (null_phase_a,
@@ -153,11 +178,24 @@ Per-phase decay at ss_cold
       on the extracted core if the difference carries over, but alpha_m fell to 4.19 at ff_hot (correction,
       schematic), under the 4.5 of the row alpha, and phase A is unchanged.
 
-   Phase B needs the null amplifier about 1.16 times larger, by the two runs above, where gm,null is already past
-   its row and the main-loop rate reaches its line at ff_hot. The auxiliary pair of the core cannot take more
-   overdrive to compress less, because its headroom at ss_cold is 3.9 mV above its line (operating, make blocks,
-   schematic). The channel is still within 10 uV of its final error from the third period on at every corner
-   (function, last .ci/run, core extracted).
+   4. The null tail and its replica at L=2.35 against the L=2 of the vbn reference, so that the tail carries
+      relatively more current at ss_cold than at ff_hot (L=6 gave a ratio of 1.55, L=2 gave 1.20), inside the
+      second rework of the null amplifier (Noise factor of the null amplifier, second rework). gm,null is 45.4,
+      38.7 and 33.8 uS at ss_cold, tt and ff_hot, a ratio of 1.35 against 1.30 before, with null_rate_main at
+      72.2, 72.9 and 81.3 krad/s (null_rate, schematic). null_decay_4 is met at 0.587 at ss_cold
+      (null_phase_a, schematic, with S2 at W=0.5), because phase A runs at gm,aux/Cn and the auxiliary tail is
+      19% wider. decay_b at ss_cold fell to 0.604, with decay_a at 0.512 (convergence, core extracted, with S2
+      at W=0.5). After the 10 mV injection the core's hold sits 61 mV from Cm', where its auxiliary pair needs
+      8.17 mV of hold for 1 mV against an alpha_m of 5.50 at the centre (the phase-B parameter deck). A decay_b
+      of 0.6 then needs about 46.6 uS at ss_cold. The rate line would allow that, at about 83.5 krad/s at
+      ff_hot with the new spread, but it is above the 46 uS of null_gm.
+
+   Every attempt met phase B only by taking gm,null past null_gm, the main-loop rate past its line, or alpha_m
+   under its window. The auxiliary pair of the core cannot take more overdrive to compress less, because its
+   headroom at ss_cold is 3.9 mV above its line (operating, make blocks, schematic). nulling_decay_b therefore
+   carries the four records as out_of_reach in signoff/az_opamp.toml and stays listed in signoff/pending with its
+   best figure, 0.604 at ss_cold. The channel is within 10 uV of its final error from the third period on at
+   every corner (function, core extracted).
 
 Systematic offset
 -----------------
