@@ -163,3 +163,90 @@ architecture.
      - low
      - Both lines raised to 100 mV.
      - rows pair_headroom and aux_headroom (operating) in make blocks.
+
+Signed-off design
+-----------------
+
+The design that met every row of the specification with the core drawn was read again as netlists and waveforms:
+the offset bench with no mismatch sample probed at the last phase edges on the schematic and with the core
+extracted, the coupling capacitors of the extracted core, mismatch samples beyond the five of the sign-off, the
+nulling of an injected -10 mV, and single changes to the netlists that located the systematic offset. The
+changes to the plan that followed were read once more against the specification and the measured design (rows
+X1 and X3). Each fix is in the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The drawn core ran p2 beside nout and held 0.70 fF between them. The charge of each rising p2 edge joined
+       Cm, and every sample carried about +5.7 uV (+4.02 uV extracted against -1.63 uV on the schematic, no
+       mismatch sample, tt).
+     - high
+     - nout is routed as a hold node: p2 and preset reach the switch row from the north, 12 um clear of nout,
+       which leaves the cell between vss lines under a vss plate. p2 to nout is 0.019 fF.
+     - coupling bench of signoff/az_core.toml with rows p2_nout, preset_nout, p2_cm_cmr and preset_cm_cmr, at
+       most 0.02 fF; row offset_nominal of signoff/az_opamp.toml with the core extracted.
+   * - W2
+     - On the schematic the nulling left -1.6 uV with no mismatch sample, and the null amplifier settled with
+       inp - inn at +1.7 uV over phase B.
+     - medium
+     - The cause was found by runs (design notes, Charge carried by nout): S2 was twice the width of S3, so each
+       cycle carried a net charge from Cn to Cm through the floating nout. S2 and S2' are now as small as S3.
+     - row offset_nominal (within 1 uV of zero at every corner); make mismatch, its mean and worst sample
+       recorded in the design notes.
+   * - W3
+     - The model's injection on Cm came from a bench that held nout at vhold from an ideal source, which hid the
+       charge that reaches nout.
+     - medium
+     - The model's injection deck settles the channel in phase B with the null amplifier driving nout through S3.
+       core_injection keeps nout at vhold, because the core's own configuration holds no other block, and
+       measures only the split that the drawing makes.
+     - convergence (row model_agreement, injection_m_uv printed); core_injection of signoff/az_core.toml.
+   * - W4
+     - The noise estimate was 58.0 nV/rtHz at ff_hot, 3% under the limit, with K at 2.71, before the null path
+       is drawn.
+     - high
+     - Second rework of the null amplifier (dumps take nine tenths of the signal, larger pair), K 1.50 to 1.65;
+       the null amplifier's white level is taken on Cn, where S2's own noise does not reach.
+     - row noise_margin, at most 51 nV/rtHz at every corner; noise at the crossings in make crossings.
+   * - W5
+     - The follower's phase margin was 58.0 deg at ff_hot and 55.7 deg at ss, 1.7 V, -40 C with res and cap
+       low, with only the core extracted.
+     - medium
+     - Six Miller units, Rz L=8, a smaller output device and 250 uA in the output stage.
+     - rows follower_ugbw_budget and follower_phase_margin_budget at the three corners and at two crossings;
+       the crossing with res and cap low at ss_cold, which no row can reach, in make crossings.
+   * - W6
+     - No bench clipped the output, so the recovery from an overpressure of the bridge was unknown.
+     - medium
+     - Overload bench: five periods of a 30 mV bridge signal, then back to 5 mV.
+     - row overload_recovery, at most 20 periods at every corner, listed in signoff/pending with its best
+       figure and the recorded attempts (design notes, Overload recovery).
+   * - W7
+     - CI printed only the pending rows of the configurations it ran.
+     - low
+     - .ci/run prints signoff/pending before the sign-off.
+     - the CI log.
+   * - X1
+     - The rate line and the decay line leave the nulling loop's rate a spread of 1.62 to 1 over the corners, and
+       the design spread 1.69 to 1.
+     - high
+     - Both lines kept. A null tail longer than its reference narrows the spread of gm,null, inside the second
+       rework of the null amplifier; decay_b then needs a gm,null above the null_gm row at ss_cold.
+     - rows nulling_decay_a and nulling_decay_b; nulling_decay_b carries four recorded attempts as
+       out_of_reach and stays in signoff/pending with its best figure; null_rate, null_rate_main and
+       null_decay_4 in make blocks.
+   * - X3
+     - The 1 uV lines sit under the 2 uV that the simulator-error line allows; a tenfold reltol step had moved
+       one sample by 0.75 uV.
+     - medium
+     - The offset with no mismatch sample must move less than 0.1 uV when reltol is tightened tenfold, at every
+       corner.
+     - make tolerance (the offset bench at reltol 1e-4 and 1e-5 at tt, ss_cold and ff_hot), recorded in the
+       design notes.
