@@ -494,11 +494,14 @@ decay_b                   0.587     0.653     0.520
 The largest per-cycle gap falls in the first cycles, where the model's
 linear correction decays more slowly than the transistors' (see Correction slope above).
 
-make tolerance at ff_hot gave the same trajectory at reltol 1e-4 and 1e-5 (convergence and convergence_fine of
-model/model.toml, core extracted): the largest per-cycle difference was 0.03 uV, in cycle 2, and the residuals after
-50 cycles differed by 0.006 uV, far inside the 2 uV of the budget. The cycle means are written with six
-significant digits, which resolves 0.01 uV in cycle 1 and less later. The same check at tt, on the schematic
-before the bias rework, had given 0.02 uV in cycle 6.
+make tolerance runs the offset bench with no mismatch sample at reltol 1e-4 (signoff/az_opamp.toml) and 1e-5
+(tolerance/tolerance.toml) at every corner, core extracted, and compares the two per-cycle trajectories. On the
+repaired design (S2 as small as S3, the redrawn core, the second null amplifier and the reworked output stage)
+the offset was +0.080, +0.101 and -0.070 uV at tt, ss_cold and ff_hot at 1e-4 and +0.085, +0.100 and -0.070 uV at
+1e-5. The final offsets differ by 0.0050, 0.0010 and 0.0002 uV, under the 0.1 uV that the row offset_nominal
+needs, and the largest per-cycle difference was 0.008 uV (tt, cycle 19). The cycle means are written with six
+significant digits. The earlier check on the convergence trajectory at ff_hot, on the first drawn core, had given
+0.03 uV in cycle 2 and 0.006 uV on the residual after 50 cycles.
 
 The planted fault main_aux_tail draws M14 of az_core at W=2.9, nf=1 in the schematic and in the layout script
 alike, since the core is simulated extracted. At tt it moves alpha_m from 5.18 to 19.2 and the model's residual
