@@ -512,21 +512,26 @@ signoff run --only faults caught it with the other two faults.
 Mismatch
 --------
 
-make mismatch ran the offset bench on 30 fixed-seed mismatch samples at each corner (signoff sim of
-signoff/az_opamp.toml with --samples 30, core extracted, 90 runs, 41 min of wall time and 160 CPU-min on four
-cores). Each run also gives the raw offset of its sample over 80 to 90 us, before nulling, while preset holds both
-auxiliary pairs balanced and the loops are open. Its first five samples are those of the sign-off run.
+make mismatch runs the offset bench on 30 fixed-seed mismatch samples at each corner (signoff sim of
+signoff/az_opamp.toml with --samples 30, core extracted, 90 runs). Each run also gives the raw offset of its sample
+over 80 to 90 us, before nulling, while preset holds both auxiliary pairs balanced and the loops are open. Its
+first five samples are those of the sign-off run. On the repaired design (S2 as small as S3, the redrawn core,
+the second null amplifier and the reworked output stage) it took about 20 min of wall time on four cores, and
+gave:
 
 =============  ==============  ==============  ==============  ==============  ==============  ==============
 Corner         nulled mean     nulled sigma    nulled worst    raw mean        raw sigma       raw worst
 =============  ==============  ==============  ==============  ==============  ==============  ==============
-tt             4.08 uV         0.94 uV         6.21 uV         33 uV           330 uV          743 uV
-ss_cold        3.64 uV         0.88 uV         5.96 uV         32 uV           321 uV          724 uV
-ff_hot         4.30 uV         0.99 uV         6.48 uV         33 uV           345 uV          782 uV
+tt             0.14 uV         0.61 uV         1.60 uV         34 uV           330 uV          744 uV
+ss_cold        0.14 uV         0.54 uV         1.40 uV         33 uV           321 uV          725 uV
+ff_hot         0.00 uV         0.65 uV         1.57 uV         35 uV           345 uV          783 uV
 =============  ==============  ==============  ==============  ==============  ==============  ==============
 
-Nulling takes the spread from about 330 uV to under 1 uV sigma. What is left is mostly a systematic offset of
-3.6 to 4.3 uV, the same sign in every sample, which no term of the optimum-ratio analysis below describes.
+The mean lies within 1 uV of zero and the worst sample under 3 uV at every corner, as the budget asks. The first
+drawn design had given a mean of 3.6 to 4.3 uV, a sigma of 0.88 to 0.99 uV and a worst sample of 5.96 to
+6.48 uV, every sample of the same sign (make mismatch of that design, 41 min on four cores), from the charge
+carried by nout and the coupling of p2 into nout. Nulling takes the spread from about 330 uV to about 0.6 uV
+sigma, and every sample now meets the 20 uV of the stretch row with room to spare.
 
 Optimum ratios
 --------------
