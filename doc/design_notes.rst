@@ -197,6 +197,43 @@ Per-phase decay at ss_cold
    best figure, 0.604 at ss_cold. The channel is within 10 uV of its final error from the third period on at
    every corner (function, core extracted).
 
+Overload
+--------
+
+Overload recovery
+   While out is clipped by a 30 mV bridge signal for five periods, the null amplifier sees about 21 mV in every
+   phase B and winds V(cm) - V(cmr) by 170, 121 and 219 mV at tt, ss_cold and ff_hot. When the signal returns to
+   5 mV, the clipped output leaves only 2.7 to 4.6 mV of error, which unwinds Cm by about 11 mV a period at tt, so
+   out stays at the rail for about 13 periods before the loop's own decay takes over. The channel was back within
+   10 uV of its earlier error after 22, 21 and 22 periods (overload, core extracted, with the reworked output
+   stage and the first null amplifier), and after 23, 22 and 23 periods with mismatch sample 2, against the 20
+   periods of the budget. The output stage before its rework also gave 22 at tt, and an intermediate one at
+   300 uA gave 20 at ss_cold. Four attempts were run on copies of the overload deck with the core extracted, each
+   with ideal elements that are not product:
+
+   1. The loops held through the sequencer's hold input while out was within 100 mV of the rail. The two periods
+      of synchronisation let Cm wind 73 to 102 mV, out stayed clipped after the overdrive, and the loops never
+      resumed.
+   2. A re-preset on a clip. A comparator flags out within 150 mV of either rail, and the sequencer, given a clip
+      input through a two-stage synchroniser and run in Icarus, raises preset and drops en at the edge after the
+      clip has been seen at two successive edges with en high, then releases preset three edges later as after
+      reset. The channel recovered in 5, 4 and 4 periods, and in 6, 6 and 5 with mismatch sample 2. vhold jumped
+      by 19 to 36 mV when the wound Cm was tied to it with the phases stopped, and was back within 0.1 uV when en
+      rose at tt. A nine-period overdrive re-preset twice and recovered in 1 period at tt.
+   3. A clamp of nout at vhold +-100 mV. The hold moved 100.3 to 100.4 mV and the channel recovered in 16, 18 and
+      14 periods, with the nulled error unchanged. A device clamp so close to vhold would leak into nout, where
+      every pA costs about 0.06 uV of offset, and it sits just outside the swing that the correction range needs.
+   4. A re-preset held until the clip has ended. Recovery took 1 period at every corner, because the deck without
+      mismatch has almost no raw offset, but if the channel clips with the loops open, preset never falls, so this
+      form can lock up.
+
+   The second form is the one to build. It needs a clip detector of two rail comparators biased from the
+   amplifier's own bias (a leaf cell with a clip port on az_opamp and on every deck that instantiates it), a
+   clip input of az_sequencer with its testbench, reset test and flow, and the overload bench run through the
+   routed sequencer. Its restart showed 30 uV at tt when en rose 35 us after the clip had ended against 4 uV at
+   55 us, so some node recovers from the clip over tens of microseconds, which was not traced. Until it is built
+   the row overload_recovery stays listed in signoff/pending with its best figure.
+
 Systematic offset
 -----------------
 
