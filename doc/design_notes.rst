@@ -478,28 +478,29 @@ Block benches and crossings
 ---------------------------
 
 make blocks runs the block benches of blocks/blocks.toml at tt, ss_cold and ff_hot on the schematics. In the run
-recorded here, on the commit that brought the drawn core, every row was met but null_decay_4 (0.616 at ss_cold,
-listed in signoff/pending). The tightest figures were the auxiliary headroom of the main core at ss_cold (3.9 mV
-above its 100 mV line), the least margin of the null amplifier's devices over the hold span (2.4 mV above the
-line at tt), alpha_m at ss_cold (5.48, window 4.5 to 5.5), alpha_n at ff_hot (7.28, window 7 to 10), alpha_m Cm at
-ff_hot (415 pF), alpha_n Cn at ff_hot (434 pF, line 420) and the null correction range at ss_cold (+-5.21 mV,
+on the repaired design (S2 as small as S3, the redrawn core, the second null amplifier and the reworked output
+stage) all 77 rows were met, null_decay_4 among them (0.587 at ss_cold). The tightest figures were the auxiliary
+headroom of the main core at ss_cold (3.9 mV above its 100 mV line), the least margin of the null amplifier's
+devices over the hold span (2.8 mV above the line at tt), alpha_m at ss_cold (5.48, window 4.5 to 5.5), alpha_n
+at ff_hot (7.21, window 7 to 10), gm,null at ss_cold (45.4 uS, at most 46), the main-loop rate at ff_hot (81.3
+krad/s, at most 84), alpha_n Cn at ff_hot (430 pF, line 420) and the null correction range at ss_cold (+-5.06 mV,
 line 5). The main path's raw offset over 10 samples at each corner lay within -0.60 to 0.70 mV, and the null
-amplifier's 3-sigma offset was at most 1.74 mV. The hold and resume run met every row at ss_cold and ff_hot.
+amplifier's 3-sigma offset was at most 1.43 mV. The null amplifier draws 57 to 58 uA and the output stage 240 to
+255 uA. The hold and resume run met every row at ss_cold and ff_hot.
 
 make crossings runs the short whole-amplifier benches at four crossings of the ranges: ss, 1.7 V, -40 C with res
 and cap low, ff, 1.7 V, 85 C with res and cap low, and ff, 1.9 V, 85 C and ss, 1.7 V, 85 C with res and cap high.
 They simulate az_core drawn and extracted, as the sign-off does. It then runs the shortest block bench of every
 leaf cell at the same crossings on the schematics (margins for az_bias, az_core, az_output and az_null, clock for
 az_clockgen, null_switch for az_switches and gain for az_gain), because those benches probe devices by their
-schematic names. In the run recorded here every row was met. The follower gave 6.03 to 9.42 MHz and 55.7 to
-74.5 deg, the least margin at ss, 1.7 V, -40 C with res and cap low, where the low Miller capacitor puts the
-unity-gain frequency nearest the output pole (59.8 deg at the least on the schematic before the core was drawn). The
-open-loop gain was 113.0 to 121.6 dB, the null loop 89.5 deg or more, the noise estimate 41.2 to 57.3 nV/rtHz
-(highest at ff, 1.7 V, 85 C), and the function bench 3.3 to 4.8 uV with 50 pulses of each phase, none shorter
-than 9.86 us, a ripple of 1.29 uV at most, a vhold dip of 1.21 mV at most and the final error reached by cycle 5.
-Every device kept its margin (core 24.4 mV, null amplifier 5.5 mV above the line at the least), the dead time was
-74 to 135 ns, S1 had 5.6 kOhm at most, Ron C was 0.22 us at most for S2, and the feedback network's noise was
-4.8 nV/rtHz at most.
+schematic names. In the run on the repaired design every row was met. The follower gave 5.89 to 8.86 MHz and
+69.4 to 87.1 deg, the least margin at ss, 1.7 V, -40 C with res and cap low (55.7 deg before the rework of the
+output stage). The open-loop gain was 111.7 to 119.9 dB, the null loop 89.5 deg or more, the noise estimate 35.0
+to 47.5 nV/rtHz with K of 1.54 to 1.63 (highest at ff, 1.7 V, 85 C), and the function bench 0.01 to 0.10 uV
+with 50 pulses of each phase, none shorter than 9.86 us, a ripple of 0.51 uV at most, a vhold dip of 1.15 mV at
+most and the final error reached by cycle 5. Every device kept its margin (core 24.4 mV, null amplifier 10.5 mV
+above the line at the least), the dead time was 74 to 135 ns, S1 had 5.6 kOhm at most, Ron C was 0.54 us at most
+for S2 (W=0.5), and the feedback network's noise was 4.8 nV/rtHz at most.
 
 Model runs
 ----------
