@@ -92,8 +92,8 @@ the block benches of every leaf cell at the three corners, `make crossings` runs
 benches and the shortest block bench of every leaf cell at the crossings of the supply, temperature and passive
 ranges, `make mismatch` runs the offset bench on 30 fixed-seed mismatch samples at each corner with the raw
 offset of each sample before nulling, `make ratio` prints the optimum-ratio analysis from the model's parameter
-decks at the three corners, and `make tolerance` compares the convergence trajectory at reltol 1e-4 and 1e-5 (at
-CORNER, tt unless given). `make blocks` also runs the hold and resume of the nulling with the sequencer at
+decks at the three corners, and `make tolerance` compares the per-cycle trajectory of the offset bench with no
+mismatch sample at reltol 1e-4 and 1e-5 at the three corners. `make blocks` also runs the hold and resume of the nulling with the sequencer at
 ss_cold and ff_hot. `make plots` and `make plot` redraw the datasheet's curves and the plot of the drawn core;
 `make plots` installs gnuplot from the Debian packages where it is missing and draws the offset histogram from
 the results of `make mismatch`.
@@ -117,7 +117,7 @@ built is listed in signoff/pending, which every run prints.
 | spice/ | az_opamp.spice, the top level above the leaf cells |
 | benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches, benches/model/ the model's own parameter decks |
 | model/ | the real-number model of the nulling, its convergence testbench and the configuration of its runs outside CI |
-| blocks/, crossings/ | configurations of the block benches and of the crossings, run outside CI |
+| blocks/, crossings/, tolerance/ | configurations of the block benches, of the crossings and of the tenfold tolerance run, run outside CI |
 | rtl/ | the sequencer az_sequencer |
 | tb/ | the sequencer's testbench, reset test and transistor-level deck |
 | flow/ | configuration and constraints of the sequencer's OpenROAD flow |
