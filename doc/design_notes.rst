@@ -574,32 +574,38 @@ sigma, and every sample now meets the 20 uV of the stretch row with room to spar
 Optimum ratios
 --------------
 
-make ratio gave the terms of the optimum-ratio analysis of section II of the reference paper, with the parameters
-of the model's parameter decks (core extracted, the other blocks schematic), the raw offsets as three sigma of ten
-fixed-seed samples of the block benches main_offset and null_offset, and A_n at vhold.
+make ratio gives the terms of the optimum-ratio analysis of section II of the reference paper, with the
+parameters of the model's parameter decks (core extracted, the other blocks schematic), the raw offsets as three
+sigma of ten fixed-seed samples of the block benches main_offset and null_offset, and A_n at vhold. The run on
+the repaired design, where dVcm is now taken with the null amplifier driving nout, gave:
 
 ============================ ======== ======== ========
 Term                         tt       ss_cold  ff_hot
 ============================ ======== ======== ========
 alpha_m                      5.181    5.478    4.582
-alpha_n                      8.324    8.954    7.283
-chosen alpha_m/alpha_n       0.623    0.612    0.629
-A_n at vhold                 83.5 dB  85.7 dB  81.1 dB
+alpha_n                      8.348    9.164    7.216
+chosen alpha_m/alpha_n       0.621    0.598    0.635
+A_n at vhold                 81.6 dB  83.6 dB  79.4 dB
+dVcm                         -0.71 uV -0.38 uV -1.16 uV
+dVcn                         -1.02 uV -0.59 uV -1.61 uV
 Vos,m (3 sigma)              1.058 mV 1.040 mV 1.080 mV
-Vos,n (3 sigma)              1.450 mV 1.340 mV 1.579 mV
-(a Vos,m + Vos,n)/A'_n       1.175 uV 0.921 uV 1.443 uV
-dVcn/alpha_n                 0.385 uV 0.243 uV 0.638 uV
-dVcm/(a alpha_n)             0.004 uV 0.004 uV 0.004 uV
-sum, chosen ratios           1.565 uV 1.167 uV 2.085 uV
-optimum alpha_m/alpha_n      0.095    0.112    0.076
-optimum alpha_n              5.75     5.58     5.79
-optimum alpha_m              0.55     0.62     0.44
-sum at the optimum           1.194 uV 0.846 uV 1.687 uV
+Vos,n (3 sigma)              1.162 mV 1.069 mV 1.274 mV
+(a Vos,m + Vos,n)/A'_n       1.261 uV 1.027 uV 1.517 uV
+dVcn/alpha_n                 0.122 uV 0.065 uV 0.223 uV
+dVcm/(a alpha_n)             0.137 uV 0.070 uV 0.253 uV
+sum, chosen ratios           1.519 uV 1.161 uV 1.994 uV
+optimum alpha_m/alpha_n      0.874    0.816    0.921
+optimum alpha_n              3.25     2.89     3.43
+optimum alpha_m              2.84     2.36     3.16
+sum at the optimum           1.125 uV 0.735 uV 1.672 uV
 ============================ ======== ======== ========
 
 The first term, the raw offsets over the null gain, dominates at every corner. The predicted residual is a
-three-sigma figure, so it compares with three times the sigma of make mismatch: 2.8, 2.6 and 3.0 uV against 1.6,
-1.2 and 2.1 uV predicted. The formula takes the injection steps and the null gain at their nominal values and
-leaves out their spread under mismatch, which was not measured. The chosen ratios stay, because an
-alpha_m near 0.5 would need an auxiliary pair about ten times stronger than the primary pair, with its noise and
-its capacitance on the hold node, and the optimum gains 0.4 uV at most.
+three-sigma figure, so it compares with three times the sigma of make mismatch on the same design: 1.83, 1.63
+and 1.94 uV against 1.52, 1.16 and 1.99 uV predicted. The formula takes the injection steps and the null gain at
+their nominal values and leaves out their spread under mismatch, which was not measured. The chosen ratios stay.
+An alpha_n near 3 would raise the sampled noise of phase A, which scales as K/(alpha_n Cn), by a factor of about
+1.6 in amplitude and take the estimate past 51 nV/rtHz at ff_hot, and an alpha_m near 3 would need an
+auxiliary pair almost twice as strong, against an auxiliary headroom of 3.9 mV at ss_cold. The optimum gains
+0.4 uV at most. The earlier run on the first drawn design, with dVcm from an ideal source at nout, had put the
+optimum at alpha_m near 0.5 and alpha_n near 5.7.
