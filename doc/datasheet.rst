@@ -96,79 +96,96 @@ Electrical characteristics
 The figures come from `signoff run signoff/az_opamp.toml` in the last `.ci/run`, in a clean clone.
 az_core is simulated drawn and extracted with its capacitance, and the other blocks from their schematics. Min and
 Max are taken over the three corners, and over the five fixed-seed mismatch samples of each corner where a row has
-samples. Typ is tt, or the mean of its five samples. The channel is the gain of 100 with a 5 kOhm bridge source
-and a load of 10 pF in parallel with 10 kOhm.
+samples. Typ is tt, or the mean of the magnitudes of its five samples. The channel is the gain of 100 with a
+5 kOhm bridge source and a load of 10 pF in parallel with 10 kOhm.
 
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Input offset after 50 cycles, five samples a corner      3.42 uV     4.48 uV     6.48 uV     100 uV max
-Channel error, 5 mV bridge signal, with az_sequencer     3.54 uV     4.02 uV     4.26 uV     100 uV max
-Open-loop DC gain, null loop held, 10 kOhm               113.0 dB    118.0 dB    121.6 dB    85 dB min
-Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.97 MHz    7.51 MHz    8.98 MHz    4 MHz min
-Phase margin, same follower                              58.0 deg    65.9 deg    72.3 deg    55 deg min
-Input-referred noise at 10 kHz, estimate (nV/rtHz)       38.0        46.5        58.0        60 max
-Supply current, clock running                                        0.409 mA                1.1 mA max
-Phase margin of the null amplifier's own loop            89.6 deg    89.6 deg    89.6 deg    55 deg min
+Input offset after 50 cycles, five samples a corner      0.03 uV     0.25 uV     0.54 uV     100 uV max
+Input offset with no mismatch sample, signed             -0.070 uV   +0.080 uV   +0.101 uV   +-1 uV
+Channel error, 5 mV bridge signal, with az_sequencer     0.071 uV    0.084 uV    0.100 uV    100 uV max
+Open-loop DC gain, null loop held, 10 kOhm               111.7 dB    116.4 dB    119.9 dB    85 dB min
+Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.27 MHz    7.23 MHz    10.29 MHz   4 MHz min
+Phase margin, same follower                              71.1 deg    79.0 deg    80.6 deg    55 deg min
+Input-referred noise at 10 kHz, estimate (nV/rtHz)       32.5        39.1        48.6        60 max
+Supply current, clock running                                        0.402 mA                1.1 mA max
+Phase margin of the null amplifier's own loop            89.5 deg    89.6 deg    89.7 deg    55 deg min
 Overshoot while nulling 10 mV                            0%          0%          0%          10% max
-Model against transistors, residual from 10 mV           3.09 uV     3.67 uV     3.78 uV     30 uV max
+Model against transistors, residual from 10 mV           0.52 uV     0.86 uV     0.97 uV     30 uV max
 =======================================================  ==========  ==========  ==========  ==============
 
-The offset after nulling is mostly systematic: every sample of every corner is positive (see Offset
-distribution). The transistors leave 17.7, 17.4 and 17.5 uV after nulling an injected 10 mV at tt, ss_cold and
-ff_hot, because the null output must then hold Cm about 50 mV from vhold, and the model leaves 14.0, 14.3 and
-13.7 uV. At ss, 1.7 V and 85 C with resistors and capacitors high the follower keeps 6.03 MHz and 72.4 deg
-(project rows ugbw_hot_cap_high and phase_margin_hot_cap_high, same run).
+The offset after nulling is no longer of one sign: the five samples of each corner lie between -0.40 and
++0.54 uV. The transistors leave 14.0, 13.9 and 13.7 uV after nulling an injected 10 mV at tt, ss_cold and
+ff_hot, because the null output must then hold Cm about 50 mV from vhold, and the model leaves 13.2, 13.4 and
+12.7 uV. The project holds the follower to a budget of 5 MHz and 60 deg at every corner, which leaves room for
+the wiring of the blocks still to be drawn. At ss, 1.7 V and 85 C with resistors and capacitors high the
+follower keeps 5.89 MHz and 85.1 deg, and at ff, 1.7 V and 85 C with resistors and capacitors low 6.19 MHz and
+70.3 deg (project rows at those crossings, same run). In the drawn core p2 couples 0.019 fF into nout and preset
+none, and each clock line sees cm and cmr within 0.0021 fF (coupling rows of signoff/az_core.toml).
 
 Ripple, start-up and nulling
 ----------------------------
 
 The rows below are the project's own, from the same run. The channel figures come from the function bench with
-the 5 mV bridge signal and az_sequencer, the offset figures from the offset bench over its five samples.
+the 5 mV bridge signal and az_sequencer, the offset figures from the offset bench over its five samples, and the
+overload figures from the overload bench.
 
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Channel ripple over the last period, input-referred      0.98 uV     1.21 uV     1.53 uV     20 uV max
-Difference of the two phase means, channel               0.56 uV     0.70 uV     0.98 uV     5 uV max
-Offset ripple over the last period                       1.00 uV     1.33 uV     1.79 uV     20 uV max
-Difference of the two phase means, offset bench          0.55 uV     0.78 uV     1.15 uV     5 uV max
-Largest dip of vhold from the first phase on             0.08 mV     0.12 mV     0.13 mV     20 mV max
-First period within 10 uV of the final error             3           3           3           20 max
+Channel ripple over the last period, input-referred      0.42 uV     0.42 uV     0.43 uV     20 uV max
+Difference of the two phase means, channel               0.03 uV     0.04 uV     0.08 uV     5 uV max
+Offset ripple over the last period                       0.44 uV     0.54 uV     0.72 uV     20 uV max
+Difference of the two phase means, offset bench          0.05 uV     0.10 uV     0.21 uV     5 uV max
+Largest dip of vhold from the first phase on             0.06 mV     0.12 mV     0.13 mV     20 mV max
+First period within 10 uV of the final error             1           3           3           20 max
 Shortest phase pulse                                     9.87 us     9.90 us     9.92 us     9.5 us min
 p1 and p2 pulses in the 50 nulling cycles                50          50          50          exactly 50
 en from az_sequencer (us)                                110.004     110.004     110.004     110 to 110.05
 ready from az_sequencer (us)                             1110.0      1110.0      1110.0      1110 to 1110.05
-Decay of the phase-A loop a phase                        0.482       0.532       0.551       0.6 max
-Decay of the phase-B loop a phase                        0.520       0.587       0.653       0.6 max, unmet
+Decay of the phase-A loop a phase                        0.443       0.493       0.512       0.6 max
+Decay of the phase-B loop a phase                        0.469       0.538       0.604       0.6 max, unmet
+Periods to recover from five clipped periods             21          22          22          20 max, unmet
 =======================================================  ==========  ==========  ==========  ==============
 
 The decays are those that the convergence command measures for a 1 mV step, in phase B from the loop settled on
-the 10 mV injected. The
-phase-B loop is slower than the budget at ss_cold, where alpha_m Cm is largest and the auxiliary pair of the core
-compresses. The channel still reaches its final error within 10 uV by the third period at every corner.
+the 10 mV injected. The phase-B loop is slower than the budget at ss_cold, where alpha_m Cm is largest and the
+auxiliary pair of the core compresses, and four recorded attempts have not brought it to 0.6 without taking
+another row past its line. The channel still reaches its final error within 10 uV by the third period at every
+corner.
+
+In the overload bench the bridge signal steps from 5 to 30 mV for five periods and back. While out is clipped
+the phase-B loop winds V(cm) - V(cmr) by 151 to 237 mV, and the clipped output leaves the null amplifier only 3
+to 5 mV of error to unwind it, so the channel takes 21 to 22 periods to return within 10 uV of its error before
+the overload. A re-preset of the hold nodes through the sequencer when out clips recovered in 4 to 6 periods in
+trials with an ideal comparator; the clip detector that it needs is not built yet.
 
 Noise estimate
 --------------
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench adds, in power, the
 main path's input-referred noise at 10 kHz from .noise with both loops held (vn_main) to two sampled terms. Each
-sampled term is the null amplifier's input-referred white noise with S1 conducting (vn_null), folded into the
-signal band by the noise bandwidth of its nulling loop over the clock rate, NBW_A for the phase-A loop through Cn
-and NBW_B for the phase-B loop through Cm. The terms below come from the same run (noise bench, core extracted).
+sampled term is the null amplifier's input-referred white noise with S1 conducting (vn_null), taken on Cn
+because S2's own channel noise appears across S2 and never reaches the hold, folded into the signal band by the
+noise bandwidth of its nulling loop over the clock rate, NBW_A for the phase-A loop through Cn and NBW_B for the
+phase-B loop through Cm. The terms below come from the same run (noise bench, core extracted).
 
 ==========================  ==========  ==========  ==========  ==========
 Term                        tt          ss_cold     ff_hot      Unit
 ==========================  ==========  ==========  ==========  ==========
 vn_main                     23.4        20.3        26.4        nV/rtHz
-vn_null                     34.9        28.4        42.0        nV/rtHz
-noise factor K              2.53        2.48        2.71
-NBW_A                       15.4        14.7        17.6        kHz
-NBW_B                       17.8        17.2        20.3        kHz
-sampled term, phase A       27.4        21.8        35.2        nV/rtHz
-sampled term, phase B       29.5        23.6        37.8        nV/rtHz
-total at 10 kHz             46.5        38.0        58.0        nV/rtHz
+vn_null                     25.3        20.8        31.1        nV/rtHz
+noise factor K              1.50        1.52        1.65
+NBW_A                       17.3        16.5        19.7        kHz
+NBW_B                       20.9        20.7        23.6        kHz
+sampled term, phase A       21.0        16.9        27.6        nV/rtHz
+sampled term, phase B       23.2        18.9        30.2        nV/rtHz
+total at 10 kHz             39.1        32.5        48.6        nV/rtHz
 ==========================  ==========  ==========  ==========  ==========
+
+The project holds the estimate to 51 nV/rtHz, 15% under the limit, until the null path is drawn. At the four
+crossings of make crossings it is 35.0 to 47.5 nV/rtHz.
 
 Offset distribution
 -------------------
@@ -181,13 +198,14 @@ auxiliary pairs balanced. The first five samples are those of the sign-off run.
 Corner         Nulled      Nulled      Nulled      Raw         Raw         Raw
                mean        sigma       worst       mean        sigma       worst
 =============  ==========  ==========  ==========  ==========  ==========  ==========
-tt             4.08 uV     0.94 uV     6.21 uV     33 uV       330 uV      743 uV
-ss_cold        3.64 uV     0.88 uV     5.96 uV     32 uV       321 uV      724 uV
-ff_hot         4.30 uV     0.99 uV     6.48 uV     33 uV       345 uV      782 uV
+tt             0.14 uV     0.61 uV     1.60 uV     34 uV       330 uV      744 uV
+ss_cold        0.14 uV     0.54 uV     1.40 uV     33 uV       321 uV      725 uV
+ff_hot         0.00 uV     0.65 uV     1.57 uV     35 uV       345 uV      783 uV
 =============  ==========  ==========  ==========  ==========  ==========  ==========
 
-Nulling takes the sigma of the offset from about 330 uV to under 1 uV. The 1.3 to 6.5 uV that remain are mostly
-systematic and of one sign, and every sample meets the 20 uV of the project's stretch row.
+Nulling takes the sigma of the offset from about 330 uV to about 0.6 uV, with its mean within 0.15 uV of zero.
+Tightening reltol tenfold moves the offset with no mismatch sample by 0.005 uV at most (make tolerance), so the
+figures of this table are resolved to better than 0.01 uV.
 
 Optimum ratios
 --------------
@@ -200,20 +218,21 @@ benches (core extracted, raw offsets as three sigma of ten fixed-seed samples).
 Term                             tt          ss_cold     ff_hot
 ===============================  ==========  ==========  ==========
 alpha_m                          5.18        5.48        4.58
-alpha_n                          8.32        8.95        7.28
-null gain A_n at vhold           83.5 dB     85.7 dB     81.1 dB
-(a Vos,m + Vos,n)/A'_n           1.18 uV     0.92 uV     1.44 uV
-dVcn/alpha_n                     0.39 uV     0.24 uV     0.64 uV
-dVcm/(a alpha_n)                 0.004 uV    0.004 uV    0.004 uV
-predicted residual, chosen       1.57 uV     1.17 uV     2.09 uV
-optimum alpha_m                  0.55        0.62        0.44
-optimum alpha_n                  5.75        5.58        5.79
-predicted residual, optimum      1.19 uV     0.85 uV     1.69 uV
-three sigma of make mismatch     2.8 uV      2.6 uV      3.0 uV
+alpha_n                          8.35        9.16        7.22
+null gain A_n at vhold           81.6 dB     83.6 dB     79.4 dB
+(a Vos,m + Vos,n)/A'_n           1.26 uV     1.03 uV     1.52 uV
+dVcn/alpha_n                     0.12 uV     0.06 uV     0.22 uV
+dVcm/(a alpha_n)                 0.14 uV     0.07 uV     0.25 uV
+predicted residual, chosen       1.52 uV     1.16 uV     1.99 uV
+optimum alpha_m                  2.84        2.36        3.16
+optimum alpha_n                  3.25        2.89        3.43
+predicted residual, optimum      1.13 uV     0.73 uV     1.67 uV
+three sigma of make mismatch     1.8 uV      1.6 uV      1.9 uV
 ===============================  ==========  ==========  ==========
 
-The chosen ratios leave the optimum because an alpha_m near 0.5 would need an auxiliary pair about ten times
-stronger than the primary pair, and the optimum would gain 0.4 uV at most.
+The chosen ratios leave the optimum because an alpha_n near 3 would raise the sampled noise of phase A by about
+1.6 times and take the noise estimate past its budget, and an alpha_m near 3 would need an auxiliary pair almost
+twice as strong, against an auxiliary headroom of 3.9 mV at ss_cold. The optimum would gain 0.4 uV at most.
 
 Sign-off and planted faults
 ---------------------------
@@ -221,8 +240,8 @@ Sign-off and planted faults
 `signoff run` checks the amplifier (signoff/az_opamp.toml) at every corner, and the drawn core
 (signoff/az_core.toml) for DRC, LVS and a block bench of the core alone. Each run also applies its planted faults
 to a copy of the design and must see the named check fail. The run of signoff/az_core.toml ends in SIGNOFF PASS,
-and that of signoff/az_opamp.toml in SIGNOFF OPEN, because the decay of the phase-B loop is the one item that
-fails, and it is listed in signoff/pending.
+and that of signoff/az_opamp.toml in SIGNOFF OPEN, because the decay of the phase-B loop and the overload
+recovery fail, and both are listed in signoff/pending.
 
 =====================  ===========================================================  =========================
 Fault                  Change                                                       Caught by
@@ -238,7 +257,7 @@ Typical curves
 --------------
 
 The curves come from `make plots` (signoff sim of signoff/az_opamp.toml, core extracted, the other blocks
-schematic) and `make plot`, outside CI. They are drawn from the same design as the tables.
+schematic) and `make plot`, outside CI, run on the same design as the tables.
 
 .. figure:: follower_loop.png
 
@@ -279,4 +298,6 @@ calculation). The hold capacitors are in the core, so no external part is needed
 preset falls at the fifth rising clock edge and nulling starts at the sixth (en at 110.004 us in the function
 bench of the last .ci/run). The channel is within 10 uV of its final error from the third period, and ready rises
 after 50 nulling cycles (same run). A hold stops the phases after a whole phase B and resumes with phase A, so the
-stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim).
+stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim). After an
+overload of the output the nulling recovers on its own in 21 to 22 periods (overload bench, same run). A reset of
+az_sequencer restarts it from preset as at power-up, which was not run after an overload.

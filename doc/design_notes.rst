@@ -227,7 +227,9 @@ Overload recovery
       mismatch has almost no raw offset, but if the channel clips with the loops open, preset never falls, so this
       form can lock up.
 
-   The second form is the one to build. It needs a clip detector of two rail comparators biased from the
+   With the second null amplifier and S2 as small as S3 the overload bench gives 22, 21 and 21 periods at tt,
+   ss_cold and ff_hot, with V(cm) - V(cmr) wound by 194, 151 and 237 mV (overload of the .ci/run, core
+   extracted). The second form is the one to build. It needs a clip detector of two rail comparators biased from the
    amplifier's own bias (a leaf cell with a clip port on az_opamp and on every deck that instantiates it), a
    clip input of az_sequencer with its testbench, reset test and flow, and the overload bench run through the
    routed sequencer. Its restart showed 30 uV at tt when en rose 35 us after the clip had ended against 4 uV at

@@ -33,36 +33,43 @@ Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS opera
 
 Every figure below comes from the last `.ci/run` (`signoff run` of signoff/az_opamp.toml and
 signoff/az_core.toml in a clean clone). az_core is simulated drawn and extracted with its capacitance, and the
-other blocks from their schematics. Offsets are the range of five fixed-seed mismatch samples at each corner.
+other blocks from their schematics, so every figure of the table is extracted for the core and schematic for the
+rest. Offsets are the range of the magnitudes of five fixed-seed mismatch samples at each corner.
 doc/datasheet.rst has the same figures with the curves, and the 30-sample distribution of `make mismatch`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 3.9 to 6.2 uV | 3.4 to 6.0 uV | 4.1 to 6.5 uV |
-| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 4.0 uV | 3.5 uV | 4.3 uV |
-| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 118.0 dB | 121.6 dB | 113.0 dB |
-| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz | 7.51 MHz | 8.98 MHz | 6.97 MHz |
-| follower phase margin | at least 55 deg | 65.9 deg | 72.3 deg | 58.0 deg |
-| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz | 46.5 | 38.0 | 58.0 |
-| supply current, clock running | at most 1.1 mA at tt | 0.409 mA | | |
-| phase margin of the null amplifier's own loop | at least 55 deg | 89.6 deg | 89.6 deg | 89.6 deg |
+| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.03 to 0.54 uV | 0.03 to 0.46 uV | 0.21 to 0.47 uV |
+| offset with no mismatch sample, signed | within 1 uV (project row) | +0.080 uV | +0.101 uV | -0.070 uV |
+| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.084 uV | 0.100 uV | 0.071 uV |
+| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 116.4 dB | 119.9 dB | 111.7 dB |
+| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz (budget 5 MHz) | 7.23 MHz | 10.29 MHz | 6.27 MHz |
+| follower phase margin | at least 55 deg (budget 60 deg) | 79.0 deg | 80.6 deg | 71.1 deg |
+| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz (budget 51) | 39.1 | 32.5 | 48.6 |
+| supply current, clock running | at most 1.1 mA at tt | 0.402 mA | | |
+| phase margin of the null amplifier's own loop | at least 55 deg | 89.6 deg | 89.7 deg | 89.5 deg |
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
-| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 3.7 uV | 3.1 uV | 3.8 uV |
-| output ripple over the last period, input-referred | at most 20 uV (project row) | 1.21 uV | 0.98 uV | 1.53 uV |
-| vhold dip from the first phase on | at most 20 mV (project row) | 0.12 mV | 0.08 mV | 0.13 mV |
-| offset before nulling, preset high, same samples | within 5 mV (project row) | -81 to 720 uV | -75 to 701 uV | -93 to 751 uV |
+| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 0.86 uV | 0.52 uV | 0.97 uV |
+| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.42 uV | 0.43 uV | 0.42 uV |
+| vhold dip from the first phase on | at most 20 mV (project row) | 0.12 mV | 0.06 mV | 0.13 mV |
+| offset before nulling, preset high, same samples | within 5 mV (project row) | -80 to 721 uV | -74 to 702 uV | -92 to 752 uV |
+| decay of the phase-B loop a phase | at most 0.6 (project row) | 0.538 | 0.604, unmet | 0.469 |
+| periods to recover from five clipped periods | at most 20 (project row) | 22, unmet | 21, unmet | 21, unmet |
 
-The follower keeps 6.03 MHz and 72.4 deg at ss, 1.7 V and 85 C with res and cap high, a crossing that no locked
-corner reaches. The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the main
-path's .noise at 10 kHz to the null amplifier's sampled noise folded by the noise bandwidths of both nulling loops
-over the clock rate. The sequencer's logic bench and reset test give no failed check and no unknown output, and
-the routed sequencer has 46.9 ns of setup and 0.83 ns of hold slack at the slow corner and 48.8 ns and 0.090 ns at
-the fast corner with a 5% derate, with no routing violation. The drawn core has no DRC error and matches its
-schematic. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF OPEN on
-signoff/az_opamp.toml, whose one failing item is the project row nulling_decay_b, listed in signoff/pending: the
-phase-B loop decays by 0.653 a phase at ss_cold against the 0.6 of the budget, after three recorded attempts
-(doc/design_notes.rst). The list also holds the block row null_decay_4 of `make blocks` (0.616 at ss_cold,
-schematic), the same budget for phase A after a 5 mV step.
+The follower keeps 5.89 MHz and 85.1 deg at ss, 1.7 V and 85 C with res and cap high, and 6.19 MHz and 70.3 deg
+at ff, 1.7 V and 85 C, crossings that no locked corner reaches (same run). The noise figure is an estimate,
+because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null amplifier's
+sampled noise folded by the noise bandwidths of both nulling loops over the clock rate. The sequencer's logic
+bench and reset test give no failed check and no unknown output, and the routed sequencer has 46.9 ns of setup
+and 0.83 ns of hold slack at the slow corner and 48.8 ns and 0.090 ns at the fast corner with a 5% derate, with
+no routing violation. The drawn core has no DRC error, matches its schematic, and holds 0.019 fF between p2 and
+nout. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF OPEN on signoff/az_opamp.toml,
+whose two open items are project rows listed in signoff/pending. The phase-B loop decays by 0.604 a phase at
+ss_cold against the 0.6 of the budget, out of reach by four recorded attempts (doc/attempts). After an
+overload the channel takes 21 to 22 periods to recover against 20, and a re-preset through the sequencer on a
+clip recovered in 4 to 6 periods in trials but is not built yet (doc/design_notes.rst). Outside CI, `make
+mismatch` gives a nulled mean of 0.00 to 0.14 uV and a worst sample of 1.60 uV over 30 samples at each corner,
+and `make tolerance` moves the offset with no mismatch sample by 0.005 uV at most when reltol is tightened tenfold.
 
 ## Ports
 
