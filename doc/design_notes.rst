@@ -476,6 +476,11 @@ CPU time
    busier machine). The run with the drawn core had taken 13 min 6 s and
    52 CPU-min, before the raw offset and the two decay rows.
 
+   The last clean-clone .ci/run, after the repairs of the systematic offset and the margins and with the rows of
+   the nominal offset, the follower's budget, the noise budget, the overload and the core's couplings, took
+   11 min 15 s of wall time and 42 CPU-min with an empty HOME (CPU times of /usr/bin/time), while make plots and
+   make ratio ran beside it. The overload bench took 56 s of CPU at ss_cold (signoff sim overload, one run).
+
 Block benches and crossings
 ---------------------------
 
@@ -507,29 +512,32 @@ for S2 (W=0.5), and the feedback network's noise was 4.8 nV/rtHz at most.
 Model runs
 ----------
 
-The convergence command of the .ci/run of the commit that brought the drawn core (az_core drawn and extracted,
-the other blocks schematic) gave these figures. Residuals are the mean error of cycle 50 after 10 mV injected.
+The convergence command of the last clean-clone .ci/run (az_core drawn and extracted, the other blocks
+schematic, S2 as small as S3, the second null amplifier and the reworked output stage) gave these figures.
+Residuals are the mean error of cycle 50 after 10 mV injected. dV_cm is now taken with the null amplifier
+driving nout (Injection on Cm).
 
 ========================= ========= ========= =========
 Figure                    tt        ss_cold   ff_hot
 ========================= ========= ========= =========
-residual, transistors     17.72 uV  17.41 uV  17.52 uV
-residual, model           14.04 uV  14.33 uV  13.74 uV
-agreement                 3.67 uV   3.09 uV   3.78 uV
-largest per-cycle gap     659 uV    1350 uV   583 uV
+residual, transistors     14.03 uV  13.94 uV  13.65 uV
+residual, model           13.18 uV  13.41 uV  12.68 uV
+agreement                 0.86 uV   0.52 uV   0.97 uV
+largest per-cycle gap     480 uV    1265 uV   500 uV
 alpha_m                   5.181     5.478     4.582
-alpha_n                   8.324     8.954     7.283
-null gain at vhold        83.5 dB   85.7 dB   81.1 dB
-null gain at vhold-100 mV 83.3 dB   84.2 dB   81.5 dB
-dV_cm                     -0.021 uV -0.021 uV -0.018 uV
-dV_cn                     -3.21 uV  -2.17 uV  -4.64 uV
-share_m                   3.53e-4   3.30e-4   3.83e-4
-share_n                   5.60e-4   5.21e-4   6.12e-4
-raw offset, main          -2.65 uV  -1.33 uV  -5.18 uV
-raw offset, null          4.78 uV   11.04 uV  -3.88 uV
-decay_a                   0.532     0.551     0.482
-decay_b                   0.587     0.653     0.520
+alpha_n                   8.348     9.164     7.217
+null gain at vhold        81.6 dB   83.6 dB   79.4 dB
+null gain at vhold-100 mV 81.5 dB   82.4 dB   79.9 dB
+dV_cm                     -0.71 uV  -0.38 uV  -1.16 uV
+dV_cn                     -1.02 uV  -0.59 uV  -1.61 uV
+share_m                   3.80e-4   3.55e-4   4.14e-4
+share_n                   6.03e-4   5.60e-4   6.61e-4
+decay_a                   0.493     0.512     0.443
+decay_b                   0.538     0.604     0.469
 ========================= ========= ========= =========
+
+The same command on the first drawn core gave an agreement of 3.09 to 3.78 uV, with dV_cm read as -0.02 uV from
+an ideal source at nout.
 
 The largest per-cycle gap falls in the first cycles, where the model's
 linear correction decays more slowly than the transistors' (see Correction slope above).
@@ -546,8 +554,8 @@ significant digits. The earlier check on the convergence trajectory at ff_hot, o
 The planted fault main_aux_tail draws M14 of az_core at W=2.9, nf=1 in the schematic and in the layout script
 alike, since the core is simulated extracted. At tt it moves alpha_m from 5.18 to 19.2 and the model's residual
 from 14.0 to 33.9 uV, while the transistors, whose correction range no longer covers the 10 mV, leave 5084 uV
-(signoff sim convergence on a patched copy, core extracted), so agreement reads 5051 uV and model_agreement fails.
-signoff run --only faults caught it with the other two faults.
+(signoff sim convergence on a patched copy of the first drawn core, core extracted), so agreement reads 5051 uV
+and model_agreement fails. The last clean-clone .ci/run caught it with the other two faults of the amplifier.
 
 Mismatch
 --------
