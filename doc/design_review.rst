@@ -124,8 +124,8 @@ architecture.
      - Breakpoints 12.5 ns apart through 250 ns after every clk edge keep the step at 5 ns or less over the dead
        time and both phase edges (benches/channel.spice).
      - function and offset print p1_pulses, p2_pulses and shortest_phase_us; project rows phase_a_pulses,
-       phase_b_pulses, shortest_phase and their offset rows at every corner; make tolerance at ff_hot on the
-       per-cycle trajectory, core extracted, recorded in the design notes.
+       phase_b_pulses, shortest_phase and their offset rows at every corner; make tolerance on the
+       per-cycle trajectory of the offset bench at every corner, core extracted, recorded in the design notes.
    * - V3
      - The discharged dummies pulled vhold from 0.286 to 0.120 V at the first phase A at ss_cold, Cm slewed from
        0 V, and the channel was within 3 uV only by cycle 21 to 25.
