@@ -479,7 +479,9 @@ CPU time
    The last clean-clone .ci/run, after the repairs of the systematic offset and the margins and with the rows of
    the nominal offset, the follower's budget, the noise budget, the overload and the core's couplings, took
    11 min 15 s of wall time and 42 CPU-min with an empty HOME (CPU times of /usr/bin/time), while make plots and
-   make ratio ran beside it. The overload bench took 56 s of CPU at ss_cold (signoff sim overload, one run).
+   make ratio ran beside it. A second clean-clone run on an idle machine, after only the records of the phase-B
+   decay and the documents had changed, gave the same figures in 9 min 29 s and 34 CPU-min. The overload bench
+   took 56 s of CPU at ss_cold (signoff sim overload, one run).
 
 Block benches and crossings
 ---------------------------
