@@ -391,6 +391,17 @@ Hold nodes in an operating point
    follower and noise benches tie the four hold nodes to vhold through 1 GOhm, which sets their operating
    point where nulling leaves them and adds under 0.2 nV/rtHz at the input at 10 kHz by hand calculation (not simulated).
 
+Records of an unreachable row
+   The first out_of_reach of nulling_decay_b gave the four attempts as text, and the sign-off reported the row as
+   an error, because it takes each entry as the path of a record file (.ci/run on a clean clone). The records are
+   now doc/attempts/nulling_decay_b_1.rst to _4.rst, and the row reads as unmet and recorded as out of reach
+   (signoff run --only spec, then the next clean-clone .ci/run).
+
+Tolerance run with a missed row
+   make tolerance first stopped after the coarse run, because signoff sim exits 1 when a row is missed as well as
+   when a run fails, and the offset with the first drawn core missed offset_nominal. The two signoff sim lines now
+   may fail, and the comparison that follows fails on any missing or short trajectory instead.
+
 Noise analysis
    .meas does not work on .noise results in ngspice 45, and KLU returns no noise vectors, so the noise bench
    reads the spectrum vectors with the default solver.
