@@ -6,7 +6,7 @@ CORNER ?= tt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout extracted plot logic sequencer-cells test signoff check function bench blocks crossings ratio tolerance mismatch plots clean
+.PHONY: all netlists layout extracted plot logic sequencer-cells test signoff check function bench blocks crossings ratio tolerance mismatch plots overload clean
 
 all: netlists layout extracted logic
 
@@ -95,10 +95,10 @@ blocks: netlists
 # once outside CI; the figures are recorded in doc/design_notes.rst
 CROSSINGS := ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high
 
-crossings: netlists layout extracted
-	signoff sim crossings/crossings.toml follower open_loop null_loop noise function \
+crossings: netlists layout extracted logic
+	signoff sim crossings/crossings.toml follower open_loop null_loop noise function overload overload_low swing \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings/amplifier
-	signoff sim crossings/crossings.toml margins clock null_switch gain --schematic \
+	signoff sim crossings/crossings.toml margins clock clip null_switch gain --schematic \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
 
 # the offset bench on 30 fixed-seed samples at each corner, core extracted, outside CI; each run also gives the
@@ -129,15 +129,20 @@ tolerance: netlists layout extracted
 	  tclsh scripts/tolerance.tcl build/tolerance/coarse/spec/offset/$$corner/cycles.txt \
 	    build/tolerance/fine/spec/offset/$$corner/cycles.txt || exit 1; done
 
+# forty clipped periods at every corner, outside CI; recorded in doc/design_notes.rst
+overload: netlists layout extracted logic
+	signoff sim overload/overload.toml overload_long --corner tt,ss_cold,ff_hot -j 3 --out build/overload
+
 clean:
 	rm -rf build
 
 # datasheet plots, outside CI, from the table of make mismatch, which this target does not rerun
 OFFSETS := build/mismatch/offsets.txt
 
-plots: netlists layout extracted
+plots: netlists layout extracted logic
 	tclsh scripts/plots.tcl --check $(OFFSETS)
 	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	signoff sim signoff/az_opamp.toml follower --corner tt,ss_cold,ff_hot -j 2 --out build/plots/corners
 	signoff sim signoff/az_opamp.toml noise convergence offset --corner tt --samples 0 -j 2 --out build/plots/typical
+	signoff sim signoff/az_opamp.toml overload --corner tt --samples 0 --out build/plots/overload
 	tclsh scripts/plots.tcl build/plots $(OFFSETS)

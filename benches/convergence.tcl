@@ -6,8 +6,10 @@ source [file join $scripts model.tcl]
 set cycles 50
 set injection 10e-3
 
-# --parameters runs the parameter decks alone; --reltol sets the tolerance of the whole-amplifier run
+# --parameters runs the parameter decks alone; --reltol sets the tolerance of the whole-amplifier run;
+# --sequenced runs the whole amplifier alone, with preset, en and arm from the routed sequencer
 set parameters_only 0
+set sequenced 0
 set reltol ""
 set arguments $argv
 while {[llength $arguments] > 0} {
@@ -15,6 +17,16 @@ while {[llength $arguments] > 0} {
     switch -- $option {
         --parameters {
             set parameters_only 1
+        }
+        --sequenced {
+            set sequenced 1
+        }
+        --injection {
+            set arguments [lassign $arguments injection]
+            if {![string is double -strict $injection] || $injection == 0} {
+                puts stderr "convergence: --injection needs a non-zero number of volts"
+                exit 1
+            }
         }
         --reltol {
             set arguments [lassign $arguments reltol]
@@ -53,7 +65,8 @@ proc fail {message} {
     exit 1
 }
 
-proc run_deck {path} {
+# an error line that matches one of tolerated is a measure whose failure the caller checks itself
+proc run_deck {path {tolerated {}}} {
     set log [file rootname $path].log
     if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
         fail "ngspice failed on $path: $message"
@@ -62,11 +75,108 @@ proc run_deck {path} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp {^\s*Error} $line]} {
+        if {![regexp {^\s*Error} $line]} continue
+        set known 0
+        foreach pattern $tolerated {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known} {
             fail "ngspice reported an error in $path: $line"
         }
     }
     return $text
+}
+
+# the whole amplifier with the injection source, from its operating point with preset and en from sources, or
+# sequenced from power-up by the routed sequencer
+proc write_deck {path control} {
+    global env root injection reltol sequenced
+    set channel [open $path w]
+    puts $channel "nulling of an offset injected in series with the main path"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    if {$reltol ne ""} {
+        puts $channel ".options reltol=$reltol"
+    }
+    puts $channel [deck::injected_top [file join $root spice az_opamp.spice]]
+    puts $channel ".param signal=0"
+    puts $channel ".param injection=$injection"
+    if {$sequenced} {
+        puts $channel ".param settled=0"
+        puts $channel ".include [file join $root benches channel.spice]"
+        puts $channel ".include [file join $root benches sequencer.spice]"
+        puts $channel "vholdsource holdsource 0 0"
+    } else {
+        puts $channel ".param enable_at=110.002u"
+        puts $channel ".param settled=1"
+        puts $channel ".include [file join $root benches channel.spice]"
+        puts $channel ".include [file join $root benches sequence.spice]"
+    }
+    puts $channel $control
+    close $channel
+}
+
+# sequenced from power-up: 50 cycles of the whole amplifier alone, and the first rise of arm against the first
+# fall of clip once the loops run
+if {$sequenced} {
+    cd $folder
+    write_deck [file join $folder sequenced.spice] {.control
+save v(out) v(vref) v(vdd) v(clip) v(arm) v(en)
+tran 100n 1110.5u uic
+let error = (v(out) - v(vref))/100
+let k = 1
+while k <= 50
+  let start = 110u + (k - 1)*20u
+  let stop = start + 20u
+  let cycle = 1e9
+  meas tran cycle avg error from=$&start to=$&stop
+  echo "cycle $&k $&cycle" >> transistor_cycles.txt
+  let k = k + 1
+end
+
+* a clip that never falls once en has risen leaves the run's end as its time
+let half = 0.5*v(vdd)[length(v(vdd)) - 1]
+let run_end = time[length(time) - 1]
+let en_rise = -1
+meas tran en_rise when v(en)=$&half rise=1
+let clip_fall = run_end
+meas tran clip_fall when v(clip)=$&half fall=1 td=$&en_rise
+let arm_rise = -1
+meas tran arm_rise when v(arm)=$&half rise=1
+let en_rise_us = en_rise*1e6
+let clip_fall_us = clip_fall*1e6
+let arm_rise_us = arm_rise*1e6
+echo "en_rise_us = $&en_rise_us"
+echo "clip_fall_us = $&clip_fall_us"
+echo "arm_rise_us = $&arm_rise_us"
+.endc
+.end}
+    set text [run_deck [file join $folder sequenced.spice] {{^Error: measure  clip_fall  when\(WHEN\) : out of interval$}}]
+    if {[catch {measure::read_cycles $transistor_file $cycles} offsets]} {
+        fail $offsets
+    }
+    foreach value $offsets {
+        if {abs($value) > 1.0} {
+            fail "a cycle measurement failed"
+        }
+    }
+    set times [model::figures $text]
+    foreach name {en_rise_us clip_fall_us arm_rise_us} {
+        if {![dict exists $times $name]} {
+            fail "the sequenced run printed no $name"
+        }
+    }
+    if {[dict get $times en_rise_us] < 0 || [dict get $times arm_rise_us] < 0} {
+        fail "en or arm never rose"
+    }
+    puts "residual_uv = [format %.4g [expr {1e6 * [measure::residual $offsets]}]]"
+    puts "overshoot_pct = [format %.4g [measure::overshoot_pct $offsets $injection]]"
+    puts "clip_fall_us = [format %.6g [dict get $times clip_fall_us]]"
+    puts "arm_rise_us = [format %.6g [dict get $times arm_rise_us]]"
+    puts "arm_margin_us = [format %.6g [expr {[dict get $times arm_rise_us] - [dict get $times clip_fall_us]}]]"
+    exit 0
 }
 
 # parameter decks
@@ -134,26 +244,6 @@ if {[catch {measure::read_cycles $model_file $cycles} model_offsets]} {
 }
 
 # transistors
-
-proc write_deck {path control} {
-    global env root injection reltol
-    set channel [open $path w]
-    puts $channel "nulling of an offset injected in series with the main path"
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    if {$reltol ne ""} {
-        puts $channel ".options reltol=$reltol"
-    }
-    puts $channel [deck::injected_top [file join $root spice az_opamp.spice]]
-    puts $channel ".param signal=0"
-    puts $channel ".param injection=$injection"
-    puts $channel ".param enable_at=110.002u"
-    puts $channel ".param settled=1"
-    puts $channel ".include [file join $root benches channel.spice]"
-    puts $channel ".include [file join $root benches sequence.spice]"
-    puts $channel $control
-    close $channel
-}
 
 write_deck [file join $folder convergence.spice] {.control
 save v(out) v(vref)

@@ -1,28 +1,19 @@
-recovery of the gain-of-100 channel after the bridge signal has clipped the output for five clock periods
+recovery of the gain-of-100 channel after five periods clipped at the upper rail, sequenced by az_sequencer
 .include spice/az_opamp.spice
-.param signal=5m
-.param enable_at=110.002u
+.param signal=7m
 .param settled=0
 .include benches/channel.spice
-.include benches/sequence.spice
+.include benches/sequencer.spice
+vholdsource holdsource 0 0
 
+* full scale, the largest bridge signal of the 1% swing at every corner and crossing
 .control
-* the bridge steps from 5 to 30 mV at the rising clk edge that starts cycle 16 and back at the one that starts
-* cycle 21, with 1 ns edges; channel.spice drives it from a dc source, which alter turns into this step
-alter @vbridge[pwl] = [ 0 5m 410u 5m 410.001u 30m 510u 30m 510.001u 5m ]
-
-save v(out) v(vref) v(bridge) v(vdd) v(xamp.xcore.cm) v(xamp.xcore.cmr) v(xamp.vhold) v(xamp.p1) v(xamp.p2)
-tran 100n 1011u uic
-let error = (v(out) - v(vref))/100 - (v(bridge) - v(vref))
-let hold_level = v(xamp.xcore.cm) - v(xamp.xcore.cmr)
-let output = v(out)
-let rail = v(vdd)
-let overdrive_start = 410u
-let overdrive_end = 510u
-let after = 25
-let start = 110u
-let cycles = 45
+set full_scale = 7m
+set overdrive = 30m
+set overdrive_periods = 5
+set after = 20
+set rail = vdd
 .endc
+.include benches/overload_run.spice
 .include benches/overload_figures.spice
-.include benches/channel_figures.spice
 .end

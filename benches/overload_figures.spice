@@ -1,8 +1,10 @@
 * figures of an overload run of the channel; the including deck runs tran and then defines the vectors error
-* (input-referred, V), hold_level (V(cm) - V(cmr)), output and rail, overdrive_start and overdrive_end (rising clk
-* edges) and after, the number of clock periods measured after the overdrive
+* (input-referred, V), hold_level (V(cm) - V(cmr)), output, rail (the supply node that out clips towards),
+* phase_b (p2), enable (en) and supply, and the scalars overdrive_start and overdrive_end (times inside a
+* phase), after (clock periods measured after the overdrive) and first_fall (a falling clk edge before en rises)
 .control
 let period = 20u
+let half = 0.5*supply[length(supply) - 1]
 
 * a measure whose window runs past the data does not always fail, so the run's end is checked first
 let run_end = time[length(time) - 1]
@@ -11,14 +13,20 @@ if run_end < overdrive_end + after*period - 1n
   quit 1
 end
 
-* output against the rail while clipped
+* output against the rail that it clipped to
 let output_top = -1
+let output_bottom = -1
 meas tran output_top max output from=$&overdrive_start to=$&overdrive_end
-if output_top < 0
+meas tran output_bottom min output from=$&overdrive_start to=$&overdrive_end
+let rail_level = rail[length(rail) - 1]
+if output_top < 0 or output_bottom < 0
   echo "overload_figures: no output during the overdrive"
   quit 1
 end
-let out_below_rail_mv = (rail[length(rail) - 1] - output_top)*1e3
+let out_from_rail_mv = abs(rail_level - output_bottom)*1e3
+if rail_level > half
+  let out_from_rail_mv = abs(rail_level - output_top)*1e3
+end
 
 * mean of the last period before the overdrive
 let before = 1
@@ -63,9 +71,56 @@ if abs(hold_start) > 10 or abs(hold_end) > 10
 end
 let cm_shift_mv = (hold_end - hold_start)*1e3
 
+* Every phase-B slot with en high, clk low from a falling edge to the next rising one, is frozen when p2 is
+* low anywhere in it past the dead time. The full-scale slots lie wholly before the overdrive or start two
+* periods after it; the overdrive's slots are those that it overlaps.
+let frozen_full_scale = 0
+let frozen_overdrive = 0
+let full_scale_slots = 0
+let slot = first_fall
+while slot + 0.5*period <= run_end
+  let enabled = -1
+  let at = slot + 1u
+  meas tran enabled find enable at=$&at
+  if enabled < 0
+    echo "overload_figures: no en level at $&slot"
+    quit 1
+  end
+  if enabled > half
+    let from = slot + 0.3u
+    let to = slot + 0.5*period - 0.1u
+    let lowest = -1
+    meas tran lowest min phase_b from=$&from to=$&to
+    if lowest < -0.5
+      echo "overload_figures: no p2 level in the slot at $&slot"
+      quit 1
+    end
+    let frozen = 0
+    if lowest < half
+      let frozen = 1
+    end
+    let slot_end = slot + 0.5*period
+    if slot_end <= overdrive_start or slot >= overdrive_end + 2*period
+      let full_scale_slots = full_scale_slots + 1
+      let frozen_full_scale = frozen_full_scale + frozen
+    end
+    if slot_end > overdrive_start and slot < overdrive_end
+      let frozen_overdrive = frozen_overdrive + frozen
+    end
+  end
+  let slot = slot + period
+end
+if full_scale_slots < 1
+  echo "overload_figures: no phase B with en high at the full-scale signal"
+  quit 1
+end
+
 let error_before_uv = before*1e6
 echo "recovery_periods = $&recovery_periods"
 echo "cm_shift_mv = $&cm_shift_mv"
 echo "error_before_uv = $&error_before_uv"
-echo "out_below_rail_mv = $&out_below_rail_mv"
+echo "out_from_rail_mv = $&out_from_rail_mv"
+echo "frozen_full_scale = $&frozen_full_scale"
+echo "frozen_overdrive = $&frozen_overdrive"
+echo "full_scale_slots = $&full_scale_slots"
 .endc

@@ -244,6 +244,32 @@ unset multiplot
 } [list @FILE [data_file [file join $runs typical spec offset tt last_period.txt]]]
 }
 
+proc plots::overload {root runs} {
+    draw $root overload {
+set multiplot layout 3,1 title "five periods clipped at the upper rail at tt, nominal, core extracted"
+set lmargin 10
+set rmargin 3
+set xrange [200:560]
+set format x ""
+set ylabel "out (V)"
+plot "@FILE" using ($1*1e6):2 with lines lw 2 notitle
+set ylabel "clip, p2 (V)"
+set yrange [-0.2:2.8]
+set ytics 0.6
+set key top right horizontal
+plot "@FILE" using ($3*1e6):4 with lines lw 2 title "clip", \
+     "@FILE" using ($5*1e6):6 with lines lw 1 title "p2"
+unset key
+set autoscale y
+set ytics autofreq
+set format x "%g"
+set xlabel "time (us)"
+set ylabel "V(cm) - V(cmr) (mV)"
+plot "@FILE" using ($7*1e6):($8*1e3) with lines lw 2 notitle
+unset multiplot
+} [list @FILE [data_file [file join $runs overload spec overload tt overload_trace.txt]]]
+}
+
 proc plots::offset_histogram {root offsets} {
     variable corners
     set replacements {}
@@ -324,6 +350,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         [list plots::convergence $root $runs] \
         [list plots::main_noise $root $runs] \
         [list plots::last_period $root $runs] \
+        [list plots::overload $root $runs] \
         [list plots::offset_histogram $root $offsets]]
     foreach figure $figures {
         if {[catch $figure message]} {

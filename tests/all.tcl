@@ -121,19 +121,20 @@ check channel_known_swapped {channel_figures channel_known_swapped.spice} {30 12
 fails channel_missing_start {channel_figures channel_missing_start.spice}
 fails channel_open_pulse {channel_figures channel_open_pulse.spice}
 
-# figures of an overload run, on known waveforms with the last departure above and below the level before it
+# figures of an overload run, on known waveforms at either rail, with the last departure above and below the
+# level before it and a frozen slot before the overdrive, inside it, after it and in a hold
 proc overload_figures {deck} {
-    set values {}
-    foreach value [deck_figure $deck {recovery_periods cm_shift_mv error_before_uv out_below_rail_mv}] {
-        lappend values [format %.3g $value]
-    }
-    return $values
+    set names {recovery_periods cm_shift_mv error_before_uv out_from_rail_mv frozen_full_scale frozen_overdrive
+        full_scale_slots}
+    return [lmap value [deck_figure $deck $names] {format %.3g $value}]
 }
-check overload_known {overload_figures overload_known.spice} {6 50 4 30}
-check overload_swapped {overload_figures overload_swapped.spice} {6 -50 4 30}
-check overload_unrecovered {overload_figures overload_unrecovered.spice} {9 50 4 30}
+check overload_known {overload_figures overload_known.spice} {6 50 4 30 1 6 6}
+check overload_swapped {overload_figures overload_swapped.spice} {6 -50 4 20 2 6 6}
+check overload_unrecovered {overload_figures overload_unrecovered.spice} {9 50 4 30 1 6 6}
 fails overload_missing {overload_figures overload_missing.spice}
 fails overload_garbled {overload_figures overload_garbled.spice}
+fails overload_no_phase {overload_figures overload_no_phase.spice}
+fails overload_never_enabled {overload_figures overload_never_enabled.spice}
 
 # model on hand-set parameters, against the closed form of its own equations
 set model_build [file join $root build tests]

@@ -1,20 +1,31 @@
-figures of an overload run on known waveforms, a late departure below the level, the hold falling before the overdrive
-* expected: recovery_periods 6, cm_shift_mv -50, error_before_uv 4, out_below_rail_mv 30
+figures of an overload run on known waveforms at the lower rail, a late departure below the level, the hold falling
+* expected: recovery_periods 6, cm_shift_mv -50, error_before_uv 4, out_from_rail_mv 20, frozen_full_scale 2,
+* frozen_overdrive 6, full_scale_slots 6; the slot before the overdrive is frozen as well
 vrail vdd 0 1.8
-voutput out 0 pwl(0 0.9 40u 0.9 40.001u 1.77 140u 1.77 140.001u 1.4)
-vhold hold 0 pwl(0 1m 40u 1m 140u -49m)
-verror err 0 pwl(0 4u 40u 4u 40.001u -20m 140u -20m 140.001u 100u 160u 100u 160.001u 50u 180u 50u 180.001u 20u
-+ 200u 20u 200.001u 13u 220u 13u 220.001u 4u 240u 4u 240.001u -8u 260u -8u 260.001u 4u 300u 4u)
+vground vss 0 0
+voutput out 0 pwl(0 0.9 43u 0.9 43.001u 0.02 143u 0.02 143.001u 0.4)
+vhold hold 0 pwl(0 1m 43u 1m 143u -49m)
+verror err 0 pwl(0 4u 43u 4u 43.001u -20m 143u -20m 143.001u 100u 163u 100u 163.001u 50u 183u 50u 183.001u 20u
++ 203u 20u 203.001u 13u 223u 13u 223.001u 4u 243u 4u 243.001u -8u 263u -8u 263.001u 4u 310u 4u)
+vpulse pulse 0 pulse(0 1.8 20.1u 1n 1n 9.8u 20u)
+vgate gate 0 pwl(0 1 25u 1 25.001u 0 26u 0 26.001u 1 44u 1 44.001u 0 150u 0 150.001u 1 164u 1 164.001u 0 170u 0 170.001u 1 244u 1 244.001u 0
++ 246u 0 246.001u 1 261u 1 261.001u 0 269u 0 269.001u 1)
+bphase p2 0 v=v(pulse)*v(gate)
+venable en 0 pwl(0 0 10u 0 10.001u 1.8 250u 1.8 250.001u 0 270u 0 270.001u 1.8)
 
 .control
-tran 10n 300u
+tran 10n 310u
 let error = v(err)
 let hold_level = v(hold)
 let output = v(out)
-let rail = v(vdd)
-let overdrive_start = 40u
-let overdrive_end = 140u
+let rail = v(vss)
+let phase_b = v(p2)
+let enable = v(en)
+let supply = v(vdd)
+let overdrive_start = 43u
+let overdrive_end = 143u
 let after = 8
+let first_fall = 20u
 .endc
 .include ../../benches/overload_figures.spice
 .end

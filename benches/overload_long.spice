@@ -1,0 +1,19 @@
+recovery of the gain-of-100 channel after forty periods clipped at the upper rail, sequenced by az_sequencer
+.include spice/az_opamp.spice
+.param signal=7m
+.param settled=0
+.include benches/channel.spice
+.include benches/sequencer.spice
+vholdsource holdsource 0 0
+
+* full scale, the largest bridge signal of the 1% swing at every corner and crossing
+.control
+set full_scale = 7m
+set overdrive = 30m
+set overdrive_periods = 40
+set after = 25
+set rail = vdd
+.endc
+.include benches/overload_run.spice
+.include benches/overload_figures.spice
+.end
