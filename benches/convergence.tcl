@@ -30,7 +30,7 @@ while {[llength $arguments] > 0} {
     }
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VCM} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "convergence: $name is not set"
         exit 1
@@ -81,7 +81,8 @@ set parameter_decks [list \
     null_offset [file join $blocks null_offset.spice] \
     null_phase_a [file join $blocks null_phase_a.spice] \
     sharing [file join $root benches model sharing.spice] \
-    phase_b [file join $root benches model phase_b.spice]]
+    phase_b [file join $root benches model phase_b.spice] \
+    clip [file join $blocks clip.spice]]
 
 cd $folder
 
@@ -105,6 +106,7 @@ foreach {name source} $parameter_decks {
     }
     dict set figures $name $deck_figures
 }
+dict set figures channel [dict create vref_v $env(SIGNOFF_VCM)]
 if {[catch {model::parameters $figures} parameters]} {
     fail $parameters
 }

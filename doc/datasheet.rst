@@ -68,8 +68,8 @@ en      input      high lets the phases run; low holds both loops with every hol
 preset  input      high from power-up until the loops start: the four hold nodes are tied to vhold
 ======  =========  ============================================================================================
 
-en and preset come from az_sequencer, whose ports are clk, rst_n, hold, preset, en and ready. en may change only
-at a rising edge of clk, and preset must be low before en rises.
+en and preset come from az_sequencer, whose ports are clk, rst_n, hold, clip, preset, en, ready and arm. en may
+change only at a rising edge of clk, and preset must be low before en rises.
 
 Operating conditions
 --------------------
@@ -250,6 +250,8 @@ null_aux_polarity      the gates of the null amplifier's auxiliary pair swapped 
 main_aux_tail          the core's auxiliary tail M14 at W=2.9, nf=1 in the          row model_agreement
                        schematic and the drawing, so alpha_m rises about fourfold
 en_falling_edge        en registered on the falling clk edge in az_sequencer        row logic_bench
+arm_at_reset           arm raised at the first edge after reset in az_sequencer,    row logic_bench
+                       without the clip-low samples
 core_dummy_drain_via   the via from the drain of S3' to its vhold strap left out    LVS of az_core
 =====================  ===========================================================  =========================
 

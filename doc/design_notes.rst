@@ -236,6 +236,16 @@ Overload recovery
    55 us, so some node recovers from the clip over tens of microseconds, which was not traced. Until it is built
    the row overload_recovery stays listed in signoff/pending with its best figure.
 
+Arming of the freeze
+   az_sequencer's clip input passes a two-stage synchroniser. With both stages reset low, as the hold
+   synchroniser is, the sequencer counted their reset values as two clip-low samples and raised arm at the
+   fourth rising edge after rst_n was released, with the output still clipped by the 10 mV offset. The logic
+   bench gave 1580 failed checks on the RTL (scripts/logic.tcl on a copy with that change). Both stages are now
+   reset high, and the bench gives no failed check on the RTL and on the routed gates. The planted fault
+   arm_at_reset raises arm at the first edge after reset, and the model's phase-B loop then stays frozen with
+   the output at the rail, as a freeze latch released only by clip low would (3074 failed checks on the RTL,
+   6148 with the gates rebuilt, scripts/logic.tcl on a patched copy).
+
 Systematic offset
 -----------------
 
@@ -402,6 +412,16 @@ Tolerance run with a missed row
    when a run fails, and the offset with the first drawn core missed offset_nominal. The two signoff sim lines now
    may fail, and the comparison that follows fails on any missing or short trajectory instead.
 
+A parameter deck with no analysis
+   A stand-in for the clip detector's block bench that only echoed its levels stopped the convergence command,
+   because ngspice exits with an error when a deck runs no analysis ("No simulations run!"). Every parameter
+   deck must run at least an operating point (signoff sim convergence at tt on a copy with the stand-in).
+
+End of a run in the logic bench
+   Once the bench held runs of 152 edges beside runs of 76, each short run made its closing checks twice, at
+   its last edge and at the next, because the edge counter and the check are both updated on the same rising
+   edge. The closing checks now run once, on the first edge at which the count is reached.
+
 Noise analysis
    .meas does not work on .noise results in ngspice 45, and KLU returns no noise vectors, so the noise bench
    reads the spectrum vectors with the default solver.
@@ -435,6 +455,15 @@ Decay of the main loop
    settling, about 2.4 us, so the error at the end of phase B lags the hold node. The deck now takes the decay
    of V(cm) - V(cmr) towards the level that an operating point with the stepped injection gives, 0.564 at tt,
    and the main path catches up during the next phase A.
+
+Clipped start of the convergence run
+   With the clip levels in the model, the 10 mV injected at power-up clips out at the estimated 1.758 V, so
+   the model's first cycle reads 7.96 mV instead of 8.73 mV, against 8.51 mV for the transistors, and its
+   largest per-cycle difference rises from 480 to 544 uV at tt. Cm moves 0.35 mV less in the first phase B,
+   where it ramps at the clipped rate until out leaves the rail. The residuals after 50 cycles (14.03 uV for the
+   transistors, 13.18 uV for the model) and the agreement of 0.86 uV are unchanged (signoff sim convergence at
+   tt, before the change and on a copy with a stand-in clip deck that prints the estimated levels). The
+   figures of the clip detector's own bench will move the first cycle again.
 
 Hold capacitance through a closed switch
    Probed at nout with S2 closed, Cn read 53.4 pF at every frequency from 10 Hz to 10 kHz, against 67.3 pF at

@@ -4,6 +4,8 @@ Real-number model of the nulling
 model/az_opamp_model.sv replays the nulling of the amplifier cycle by cycle in Icarus (iverilog -g2012). It
 holds the two hold voltages, V_cm = V(cm) - V(cmr) and V_cn = V(cn) - V(cnr), and the level u of nout, all
 against vhold, and gives the input-referred error of the gain-of-100 channel as the mean of each clock period.
+It also gives the channel's output between its clipped levels, the clip detector's output with its hysteresis,
+and the freeze of the phase-B loop that clip and arm set.
 The technique and the optimum-ratio analysis follow Dzahini and Ghazlane, "A very low offset voltage auto-zero
 stabilized CMOS operational amplifier", section II.
 
@@ -17,11 +19,16 @@ clk       input     phase A while high, phase B while low
 en        input     high lets the phases run, low holds both loops
 preset    input     high ties both holds to vhold and opens the loops
 injection input     real, V, a source in series with the main path's non-inverting input
+signal    input     real, V, the bridge signal of the channel
+arm       input     high lets clip freeze the phase-B loop
 offset    output    real, V, the channel's input-referred error, mean of the last clock period
+clip      output    high while out is clipped, with the detector's hysteresis
 ========= ========= ===============================================================================
 
 The clock generator takes en in the dead time after a clk edge, so the model reads en and preset 100 ns after
-each edge, and offset changes 100 ns after each rising edge. A rising edge with en high starts phase A.
+each edge, and offset changes 100 ns after each rising edge. A rising edge with en high starts phase A. clip is
+evaluated at every change of signal and after every update of the holds, with no delay, and the freeze follows
+clip and arm at once.
 
 Equations
 ---------
@@ -51,6 +58,34 @@ and S3 adds its step when p2 falls, V_cm <- V_cm + dV_cm. The error is taken to 
 B, so its mean is x* + (x_0 - x*) (1 - d_B)/ln(1/d_B). With en low both holds keep their voltages, and nout
 rests at N^-1(e_n), limited to the measured span of +-100 mV.
 
+The channel's output, with s the bridge signal, is
+
+    out = vref + 100 (s + x),   held between out_low and out_high
+
+While out is clipped the channel no longer follows Cm, and its error is that of the hold level at which out
+reaches the rail:
+
+    V_high = alpha_m ((out_high - vref)/100 - s - v_inj - V_os,m),   V_low likewise with out_low
+
+    V_seen = V_cm held between V_low and V_high,   error shown = x(V_seen)
+
+offset reports the error shown. In phase B the null amplifier senses the same error, and Cm moves as
+
+    dV_cm/dt = -(V_seen - V_cm*) ln(1/d_B)/T_B
+
+where T_B is the length of phase B. Inside the levels V_seen = V_cm, which is the settling by d_B above. While
+out is clipped V_seen stays at the rail's level V_rail, and Cm ramps by ln(1/d_B) (V_cm* - V_rail) a phase,
+towards the levels when V_cm* lies on their side and away from them otherwise. A ramp away stops at the
+measured span of +-100 mV. Each phase B is solved piece by piece, with the time at which V_cm crosses a level,
+and its mean error is x of the mean of V_seen. A bridge signal beyond a rail thus winds Cm by
+alpha_m ln(1/d_B) (x* - x_rail) a phase, where x_rail = (out_rail - vref)/100 - s.
+
+clip rises when out reaches trip_high or falls to trip_low, and falls when out comes back below release_high
+and above release_low. While clip and arm are both high the phase-B loop is frozen. A phase B in progress
+becomes a hold at once, keeping the charge shared when S3 closed but skipping its settling and the step of S3,
+and every later phase B is a hold. The freeze is released by a phase A during which clip or arm is low, at its
+start or at the moment within it that either falls. A frozen phase B, like a hold, leaves nout at N^-1(e_n).
+
 Parameters
 ----------
 
@@ -58,7 +93,10 @@ The parameters are read at time zero from the file named by +model_parameters=PA
 where lines that start with # are comments. A missing, unknown, repeated or garbled line, or a value outside its
 range, ends the simulation with $fatal. The convergence command measures every parameter at its own corner and
 writes the file into its run folder. tests/cases/model_parameters_tt.txt holds typical values typed from one tt
-run.
+run, with clip levels estimated for tt rather than measured (trip and release at 1.75 and 1.745 V and at 0.02
+and 0.025 V, clipped levels 1.758 and 0.008 V). The levels must lie in the order out_low, trip_low, release_low,
+vref, release_high, trip_high, out_high, the trip and release levels of each rail may be equal, and vref must
+lie strictly between the two release levels.
 
 =================== ================================================================= ===========================
 Name                Meaning                                                           Deck
@@ -75,13 +113,22 @@ offset_n_uv         raw offset of the null amplifier, auxiliary pair balanced   
 decay_a             per-phase decay of V_cn after a 1 mV step, fourth phase A         benches/blocks/null_phase_a.spice
 decay_b             per-phase decay of V_cm after a 1 mV step, at the settled level    benches/model/phase_b.spice
                     of a 10 mV injection
+vref_v              the channel's reference, V                                        the corner's vcm
+trip_high_v         out at which clip rises at the upper rail, V                      benches/blocks/clip.spice
+release_high_v      out below which clip falls again at the upper rail, V             benches/blocks/clip.spice
+trip_low_v          out at which clip rises at the lower rail, V                      benches/blocks/clip.spice
+release_low_v       out above which clip falls again at the lower rail, V             benches/blocks/clip.spice
+out_high_v          the upper clipped level of out, V                                 benches/blocks/clip.spice
+out_low_v           the lower clipped level of out, V                                 benches/blocks/clip.spice
 =================== ================================================================= ===========================
 
 Convergence command
 -------------------
 
 benches/convergence.tcl is the command bench convergence of signoff/az_opamp.toml. It runs the parameter decks
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes model_parameters.txt, runs the model with 10 mV injected,
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the clip detector's block bench among them, takes vref_v from the
+corner's vcm ($SIGNOFF_VCM), writes model_parameters.txt, runs the model with 10 mV injected, no bridge signal
+and arm low,
 and then the whole amplifier with the same injection in series with the core's inp, preset until the rising
 edge at 90 us and en from the edge at 110 us. Both trajectories, the means of the 50 clock periods from 110 us,
 are written to transistor_cycles.txt and model_cycles.txt in $SIGNOFF_DIR. Any failed simulation or missing
@@ -109,3 +156,10 @@ level of a 10 mV injection at tt (-54 mV) the incremental ratio is about 6.3 (ph
 first cycles more slowly than they do, while decay_b is taken at the settled level and matches the last
 cycles. The per-cycle trajectories differ most in the first five cycles. The model ignores the dead time,
 the charge that S2 and S3 take when they close and the settling of the channel after each phase.
+
+The clip has no delay in the model, so a freeze skips a whole phase B where the transistors wind Cm for up to
+200 ns before p2 falls, and a phase B in which out leaves the rail lowers clip only at its end. The error of a
+phase A or of a hold is taken with the signal and the holds at its end. The ramp of a clipped phase B has the
+loop's small-signal rate and stops at +-100 mV, where the transistors wound Cm by 150 to 240 mV in five clipped
+periods at about 3.4 mV/us. With 10 mV injected the output is clipped at the start of nulling, which lowers the
+model's first cycle by the clipped share of its error and leaves the residual after 50 cycles as it was.

@@ -6,6 +6,9 @@ SystemVerilog clocked by the 50 kHz nulling clock clk, and every output comes st
 asynchronous reset, so no output can glitch. After reset it holds preset high while vhold settles with the hold
 nodes on it, then raises en at a rising edge so that nulling starts with phase A, and raises ready once 50 nulling
 cycles are complete. A nulling cycle is one phase A and one phase B, completed by the rising edge that ends phase B.
+It also drives arm, which lets the amplifier's clip detector freeze the phase-B loop while the output is clipped.
+arm rises only once the output has been seen inside its clip levels, because a large offset clips the output at
+power-up and the first phases B must null it.
 
 Ports
 -----
@@ -16,13 +19,15 @@ Port      Direction  Function
 clk       input      nulling clock, phase A while high
 rst_n     input      asynchronous reset from the power-on reset, active low
 hold      input      from chip control, asynchronous to clk; high pauses nulling and the cycle count
+clip      input      from the amplifier's clip detector, asynchronous to clk; high while out is clipped
 preset    output     high in reset and until the fifth rising edge after rst_n is released
 en        output     high while the phases run; moves only just after a rising edge of clk
 ready     output     high from the rising edge that completes the 50th nulling cycle until the next reset
+arm       output     high lets a clip freeze the phase-B loop; moves only just after a rising edge of clk
 ========  =========  ==========================================================================================
 
-The transistor-level subcircuit build/logic/az_sequencer.spice has the ports in the order
-vdd vss clk rst_n hold preset en ready.
+The module header and the transistor-level subcircuit build/logic/az_sequencer.spice have the ports in the order
+clk rst_n hold clip preset en ready arm, the subcircuit with vdd vss first.
 
 Synchronisers and latency
 -------------------------
@@ -41,6 +46,26 @@ en waits for it in the same way.
 The cycle count advances at each rising edge that ends a clock period in which en was high, so a hold pauses it
 by exactly the periods in which en was low. ready then stays high until the next reset, through later holds.
 
+Arming of the freeze
+--------------------
+
+clip passes through a two-stage synchroniser like hold, so the sequencer acts at each rising edge on clip as it
+was at the rising edge two before. Both stages are reset high. A reset value of low would count as two clip-low
+samples and arm the sequencer at the fourth rising edge after rst_n is released, before clip itself has been
+sampled.
+
+arm is low at reset and rises at the rising edge at which the sequencer has sampled clip low at two successive
+edges. With clip low from power-up this is the sixth rising edge, the same as en. It then stays high through
+holds, because the freeze acts on p2 alone and p2 is low in a hold anyway. arm falls only at reset and at a
+timeout, the edge at which the sequencer has sampled clip high at 64 successive edges while armed, and after a
+timeout it rises again after two successive clip-low samples as after reset. A single clip-low sample restarts
+the count of 64. A clip moves neither preset, en nor ready.
+
+The timeout lies beyond the 40 periods of the longest overdrive that the overload rows name, and it bounds the
+droop of a frozen Cm to 128 uV input-referred at ff_hot. After a timeout the loops wind Cm for as long as the overdrive lasts,
+as they did before the freeze existed. An overdrive that starts in the first periods after power-up or reset,
+before the first clip-low samples, is not frozen either.
+
 Registers
 ---------
 
@@ -56,6 +81,11 @@ preset         1      1               preset output
 en             1      0               en output
 cycle_count    6      0               completed nulling cycles, stops at 50
 ready          1      0               ready output
+clip_meta      1      1               first stage of the clip synchroniser
+clip_sync      1      1               clip in the clock domain
+clear_count    2      0               successive clip-low samples while arm is low
+clip_count     6      0               successive clip-high samples while arm is high
+arm            1      0               arm output
 =============  =====  ==============  =============================================================
 
 Constraints and flow
@@ -69,8 +99,9 @@ and every instance is checked against the port count of its cell in the kit's ce
 
 The clock has a 20 us period and 0.25 ns of uncertainty. Every output must settle within 50 ns of the rising edge
 (an output delay of the period less 50 ns), because az_clockgen takes en in the dead time after that same edge,
-and the dead time is at least 74 ns. rst_n and hold end on synchronisers, and their input delays of 0 to 2 us only
-bound the wiring. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 50 fF. The flow repairs both the
+and the dead time is at least 74 ns. arm has the same window, so that the freeze latch sees its new level before
+the phase A that follows the edge. rst_n, hold and clip end on synchronisers, and their input delays of 0 to 2 us
+only bound the wiring. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 50 fF. The flow repairs both the
 slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) corner with a hold margin of 0.1 ns, and a derate of
 0.95 early and 1.05 late applies throughout.
 
@@ -79,21 +110,52 @@ Verification
 
 The logic bench (scripts/logic.tcl) runs the testbench tb/az_sequencer_tb.sv in Icarus around the amplifier's
 real-number model with the typical parameter file, once on the RTL and once on the routed gates (6_final.v with
-the kit's functional cell models and unit delays). Three runs share the clock: a plain start, a hold during
-nulling followed by a second reset between clock edges, and a hold that is already high when preset falls with
-two short pulses later. Each run checks, in the middle of every phase, preset, en and ready against the timing
-above, and it checks that no output moves except within 50 ns after a rising edge or at reset, that en first
-rises at the edge after preset falls, that ready rises exactly at the 50th completed cycle, and that the model's
-offset is below 100 uV at that edge after starting above 5 mV from the injected 10 mV. It prints
-``failures = N``, the count of failed checks.
+the kit's functional cell models and unit delays). The sequencer's clip comes from the model's clip, and the
+model's arm from the sequencer. Twelve runs share the clock, each with 10 mV injected unless the table says
+otherwise, so that the output is clipped at power-up until the first phases B have nulled the offset.
 
-The reset test tb/az_sequencer_reset_tb.sv holds rst_n low with the clock stopped and hold unknown, starts the
-clock, releases reset, and later resets again between edges. It samples the outputs in every phase and after
-every change, and prints ``unknown_outputs = N``, the number of outputs found unknown at any sample. It runs on
-the RTL and on the routed gates.
+================  =================================================================================================
+Run               Content
+================  =================================================================================================
+plain             start from power-up, with the timing of the analog benches
+held              a hold during nulling, then a second reset between clock edges
+start             hold already high when preset falls, then a pulse between edges and one across an edge
+overdriven_start  a 30 mV bridge signal from power-up until the middle of the 16th period: arm stays low
+                  and the model must still reach ready within 100 uV
+overdrive         30 mV for five periods after ready: five phases B frozen, Cm unchanged, and the offset back
+                  within 10 uV of its level before
+after_hold        -30 mV for five periods from the first phase A after a hold: the same checks at the low rail
+clip_in_hold      30 mV for two periods inside a hold: preset, en and ready as without it, Cm unchanged
+timeout           30 mV for 70 periods: arm falls at the 64th clipped sample, 66 phases B frozen, arm rises
+                  again two samples after the output is back, and the offset recovers within 20 periods
+reset_frozen      rst_n asserted in the third frozen period: arm falls with it, no phase B is frozen after the
+                  reset, and the model reaches ready a second time
+small_offset      1 mV injected, so the output is never clipped: arm rises at the sixth edge
+preset_clip       1 mV injected and -30 mV on the third and fourth edges, inside preset: arm rises at the eighth
+interrupted       two overdrives of 40 periods two periods apart: no timeout, 80 phases B frozen
+================  =================================================================================================
 
-The planted fault tests/faults/en_falling_edge.patch registers en on the falling edge, which the logic bench must
-catch.
+Each run checks, in the middle of every phase, preset, en, ready and arm against the timing above, where arm
+is checked against the sequence of the model's clip at each rising edge. It checks that no output moves except
+within 50 ns after a rising edge or at reset, that every output is at its reset level 10 ns after rst_n falls
+between edges, that en first rises at the edge after preset falls, that ready rises exactly at the 50th
+completed cycle, and that the model's offset is below 100 uV at that edge after starting above half the injected
+offset. At each rise of arm it checks the two clip-low samples behind it, and at each fall without a reset the
+64 clip-high ones. At the end of the run it compares the count of rises of arm, of timeouts and of the phases B
+that the model froze with en high against the run's own figures. Every failed check prints a line that starts
+with FAIL, and the bench prints ``failures = N``, the count of failed checks.
+
+The reset test tb/az_sequencer_reset_tb.sv holds rst_n low with the clock stopped and hold and clip unknown,
+starts the clock, releases reset, and later resets again between edges. It samples the four outputs in every
+phase and after every change, and prints ``unknown_outputs = N``, the number of outputs found unknown at any
+sample. It runs on the RTL and on the routed gates.
+
+Two planted faults must be caught by the logic bench. tests/faults/en_falling_edge.patch registers en on the
+falling edge. tests/faults/arm_at_reset.patch raises arm at the first edge after the reset synchroniser releases
+the sequencer, without the clip-low samples, and the fault's build step reruns the flow so that the routed gates
+carry it too. With the 10 mV offset clipping the output at power-up, the model's phase-B loop then stays frozen
+and the offset is never nulled. It gives 3074 failed checks on the RTL alone and 6148 with the gates rebuilt
+(scripts/logic.tcl on a patched copy, before and after make logic).
 
 The flow bench (scripts/timing.tcl) loads one corner at a time in OpenROAD with the routed database, its SPEF and
 its constraints, and prints the worst setup and hold slack at the slow and fast corners, and the violations left
@@ -107,19 +169,20 @@ All figures come from the commands named, on this commit.
 ==========================================  ========================  ==================================
 Figure                                      Value                     Command
 ==========================================  ========================  ==================================
-setup slack, slow corner                    46.93 ns                  signoff sim ... flow
-hold slack, slow corner                     0.83 ns                   signoff sim ... flow
-setup slack, fast corner                    48.76 ns                  signoff sim ... flow
-hold slack, fast corner                     0.090 ns                  signoff sim ... flow
-detailed-routing violations                 0                         signoff sim ... flow
-failed checks, RTL and gates                0                         signoff sim ... logic
-unknown outputs, RTL and gates              0                         signoff sim ... logic
-model offset at ready, 10 mV injected       16.4 uV                   signoff sim ... logic (model)
+setup slack, slow corner                    46.86 ns                  tclsh scripts/timing.tcl
+hold slack, slow corner                     0.84 ns                   tclsh scripts/timing.tcl
+setup slack, fast corner                    48.73 ns                  tclsh scripts/timing.tcl
+hold slack, fast corner                     0.100 ns                  tclsh scripts/timing.tcl
+detailed-routing violations                 0                         tclsh scripts/timing.tcl
+failed checks, RTL and gates                0                         tclsh scripts/logic.tcl
+unknown outputs, RTL and gates              0                         tclsh scripts/logic.tcl
+model offset at ready, 10 mV injected       17.1 uV                   tclsh scripts/logic.tcl (model)
 ==========================================  ========================  ==================================
 
-The setup slack is that of the 50 ns output window. Synthesis gives 40 cells with 15 flip-flops (619 um2), and
-the routed block holds 93 instances, of which 27 are tap cells, 23 are buffers added by timing repair and 4 are
-clock buffers. The flow took 91 s of wall time with NUM_CORES=2.
+The setup slack is that of the 50 ns output window. Synthesis gives 76 cells with 26 flip-flops (1060 um2), and
+the routed block holds 157 instances, of which 46 are tap cells, 25 are hold buffers added by timing repair and
+3 are clock buffers. The flow took 69 s of wall time with NUM_CORES=2 (make logic). The model's offset at ready
+was 17.1 uV before the clip levels were added to it as well, with the same parameter file.
 
 Transistor level
 ----------------

@@ -1,13 +1,13 @@
 current_design az_sequencer
 
 set period 20000.0
-set inputs [get_ports {rst_n hold}]
+set inputs [get_ports {rst_n hold clip}]
 set outputs [all_outputs]
 
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
-# rst_n and hold are asynchronous and end on synchronisers, so their delays only bound the wiring
+# rst_n, hold and clip are asynchronous and end on synchronisers, so their delays only bound the wiring
 set_input_delay -clock clk -max 2000.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 

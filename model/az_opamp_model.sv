@@ -5,13 +5,17 @@ module az_opamp_model (
     input  logic en,
     input  logic preset,
     input  real  injection,  // V, bench source in series with the main non-inverting input
-    output real  offset      // V, input-referred error of the gain-of-100 channel, per clock period
+    input  real  signal,     // V, bridge signal of the channel
+    input  logic arm,
+    output real  offset,     // V, input-referred error of the gain-of-100 channel, per clock period
+    output logic clip
 );
 
     // the clock generator takes en in the dead time after each clk edge
     localparam real DEAD_TIME_NS = 100.0;
     localparam int GAIN_POINTS = 9;
     localparam real GAIN_STEP = 25e-3;
+    localparam real CHANNEL_GAIN = 100.0;
 
     typedef enum logic [1:0] {HOLD, PHASE_A, PHASE_B} phase_t;
 
@@ -22,21 +26,31 @@ module az_opamp_model (
     real share_m, share_n;
     real offset_m, offset_n;
     real decay_a, decay_b;
+    real vref;
+    real trip_high, release_high, trip_low, release_low, out_high, out_low;
 
     // hold nodes against their dummies, and nout, all relative to vhold
     real vcm, vcn, nout;
     phase_t phase;
     real first_half;
 
+    // output of the channel, its clip and the freeze of phase B
+    real out;
+    logic clip_high = 1'b0;
+    logic clip_low = 1'b0;
+    logic frozen;
+    bit loaded = 1'b0;
+
     // parameter file
 
-    localparam int PARAMETER_COUNT = 19;
+    localparam int PARAMETER_COUNT = 26;
     string parameter_names [PARAMETER_COUNT] = '{
         "alpha_m", "alpha_n",
         "null_gain_m100_db", "null_gain_m75_db", "null_gain_m50_db", "null_gain_m25_db", "null_gain_0_db",
         "null_gain_p25_db", "null_gain_p50_db", "null_gain_p75_db", "null_gain_p100_db",
         "injection_m_uv", "injection_n_uv", "share_m", "share_n", "offset_m_uv", "offset_n_uv",
-        "decay_a", "decay_b"};
+        "decay_a", "decay_b", "vref_v", "trip_high_v", "release_high_v", "trip_low_v", "release_low_v",
+        "out_high_v", "out_low_v"};
 
     real values [PARAMETER_COUNT];
     bit given [PARAMETER_COUNT];
@@ -101,6 +115,13 @@ module az_opamp_model (
         offset_n = 1e-6 * values[16];
         decay_a = values[17];
         decay_b = values[18];
+        vref = values[19];
+        trip_high = values[20];
+        release_high = values[21];
+        trip_low = values[22];
+        release_low = values[23];
+        out_high = values[24];
+        out_low = values[25];
 
         if (alpha_m <= 0.0 || alpha_n <= 0.0)
             $fatal(1, "az_opamp_model: %s gives a ratio alpha that is not positive", path);
@@ -111,6 +132,9 @@ module az_opamp_model (
             $fatal(1, "az_opamp_model: %s gives a sharing ratio outside 0 to 1", path);
         if (decay_a < 0.0 || decay_a >= 1.0 || decay_b < 0.0 || decay_b >= 1.0)
             $fatal(1, "az_opamp_model: %s gives a per-phase decay outside 0 to 1", path);
+        if (!(out_low <= trip_low && trip_low <= release_low && release_low < vref && vref < release_high
+              && release_high <= trip_high && trip_high <= out_high))
+            $fatal(1, "az_opamp_model: %s gives clip levels out of order", path);
     endtask
 
     // null amplifier, static transfer over its output span
@@ -174,6 +198,32 @@ module az_opamp_model (
         return offset_n - hold / alpha_n;
     endfunction
 
+    // hold level at which out reaches a given level, with the loop closed through the gain of 100
+    function automatic real level_hold(real level);
+        return alpha_m * ((level - vref) / CHANNEL_GAIN - signal - injection - offset_m);
+    endfunction
+
+    // While out is clipped, the error that the channel shows, and that the null amplifier senses in phase B,
+    // is that of the hold level at which out reaches the rail, whatever the hold.
+    function automatic real seen_hold(real hold);
+        real low, high;
+        low = level_hold(out_low);
+        high = level_hold(out_high);
+        if (hold > high) return high;
+        if (hold < low) return low;
+        return hold;
+    endfunction
+
+    function automatic real channel_error(real hold);
+        return main_error(seen_hold(hold));
+    endfunction
+
+    function automatic real within_span(real hold);
+        if (hold > knot(GAIN_POINTS - 1)) return knot(GAIN_POINTS - 1);
+        if (hold < knot(0)) return knot(0);
+        return hold;
+    endfunction
+
     // phase A settles where nout on Cn equals the null amplifier's own output: null_input(v) = null_error(v)
     function automatic real phase_a_target();
         real low, high, middle;
@@ -206,55 +256,138 @@ module az_opamp_model (
         return (1.0 - decay) / -$ln(decay);
     endfunction
 
+    // Phase B moves Cm at dV/dt = -(seen_hold(V) - V*) ln(1/d_B) a phase. Inside the clip levels this is the
+    // settling by d_B, and while out is clipped Cm ramps at a steady rate, towards the levels or away from
+    // them, and stops at the measured span. Gives Cm at the end and the mean of seen_hold over the phase.
+    task automatic settle_phase_b(input real target, output real mean_hold);
+        real rate, left, low, high, rail, time_to, decay;
+        rate = -$ln(decay_b);
+        low = level_hold(out_low);
+        high = level_hold(out_high);
+        left = 1.0;
+        mean_hold = 0.0;
+
+        // out clipped at the start
+        if (vcm > high || vcm < low) begin
+            rail = vcm > high ? high : low;
+            if ((rail - vcm) * (target - rail) > 0.0) begin
+                time_to = (vcm - rail) / (rate * (rail - target));
+                if (time_to < 1.0) begin
+                    mean_hold = time_to * rail;
+                    vcm = rail;
+                    left = 1.0 - time_to;
+                end else begin
+                    mean_hold = rail;
+                    vcm += rate * (target - rail);
+                    left = 0.0;
+                end
+            end else begin
+                mean_hold = rail;
+                vcm = within_span(vcm + rate * (target - rail));
+                left = 0.0;
+            end
+        end
+
+        // out inside the clipped levels, settling towards V* and clipped on the way if V* lies beyond them
+        if (left > 0.0) begin
+            time_to = left;
+            if (target > high || target < low) begin
+                rail = target > high ? high : low;
+                time_to = $ln((vcm - target) / (rail - target)) / rate;
+            end
+            if (time_to < left) begin
+                decay = decay_b ** time_to;
+                mean_hold += time_to * (target + (vcm - target) * settling_mean(decay));
+                left -= time_to;
+                mean_hold += left * rail;
+                vcm = within_span(rail + rate * (target - rail) * left);
+            end else begin
+                decay = decay_b ** left;
+                mean_hold += left * (target + (vcm - target) * settling_mean(decay));
+                vcm = target + decay * (vcm - target);
+            end
+        end
+    endtask
+
+    // output, clip with its hysteresis, and the freeze of phase B
+
+    task automatic update_freeze();
+        if (arm === 1'b1 && clip) begin
+            frozen = 1'b1;
+            if (phase == PHASE_B) phase = HOLD;
+        end else if (phase == PHASE_A)
+            frozen = 1'b0;
+    endtask
+
+    task automatic update_clip();
+        if (!loaded) return;
+        out = vref + CHANNEL_GAIN * (signal + channel_error(vcm));
+        if (out >= trip_high) clip_high = 1'b1;
+        else if (out < release_high) clip_high = 1'b0;
+        if (out <= trip_low) clip_low = 1'b1;
+        else if (out > release_low) clip_low = 1'b0;
+        clip = clip_high || clip_low;
+        update_freeze();
+    endtask
+
     // each phase in turn: its start, then its end and its mean error
 
     task automatic start_phase(phase_t next);
         phase = next;
+        if (phase == PHASE_B && frozen)
+            phase = HOLD;
         if (phase == PHASE_A)
             vcn += share_n * (nout - vcn);
         else if (phase == PHASE_B)
             vcm += share_m * (nout - vcm);
+        update_freeze();
     endtask
 
     task automatic finish_phase(output real mean);
-        real target, start_error, target_error;
+        real target, mean_hold;
         case (phase)
             PHASE_A: begin
-                mean = main_error(vcm);
+                mean = channel_error(vcm);
                 target = phase_a_target();
                 vcn = target + decay_a * (vcn - target);
                 nout = vcn;
                 vcn += injection_n;
             end
             PHASE_B: begin
-                start_error = main_error(vcm);
                 target = phase_b_target();
-                target_error = main_error(target);
-                mean = target_error + (start_error - target_error) * settling_mean(decay_b);
-                vcm = target + decay_b * (vcm - target);
+                settle_phase_b(target, mean_hold);
+                mean = main_error(mean_hold);
                 nout = vcm;
                 vcm += injection_m;
             end
             default: begin
-                mean = main_error(vcm);
+                mean = channel_error(vcm);
                 nout = null_output(null_error(vcn));
             end
         endcase
+        update_clip();
     endtask
 
     task automatic tie_holds();
         vcm = 0.0;
         vcn = 0.0;
         nout = null_output(null_error(vcn));
+        update_clip();
     endtask
 
     initial begin
         read_parameters();
         phase = HOLD;
         first_half = 0.0;
+        frozen = 1'b0;
+        loaded = 1'b1;
         tie_holds();
-        offset = main_error(vcm);
+        offset = channel_error(vcm);
     end
+
+    always @(signal or injection) update_clip();
+
+    always @(arm) update_freeze();
 
     always @(posedge preset) begin
         phase = HOLD;
@@ -270,7 +403,7 @@ module az_opamp_model (
         if (preset) tie_holds();
         if (rising) begin
             if (!preset) offset = (first_half + mean) / 2;
-            else offset = main_error(vcm);
+            else offset = channel_error(vcm);
         end else
             first_half = mean;
         if (preset || !en) start_phase(HOLD);

@@ -6,11 +6,14 @@ module convergence_tb;
     logic en = 0;
     logic preset = 1;
     real injection;
+    real signal = 0.0;
+    logic arm = 1'b0;
     real offset;
+    logic clip;
     string path;
     int file, cycles;
 
-    az_opamp_model amplifier (.clk, .en, .preset, .injection, .offset);
+    az_opamp_model amplifier (.clk, .en, .preset, .injection, .signal, .arm, .offset, .clip);
 
     // the sequence of the channel benches: clock from 10 us, preset until the rising edge at 90 us, en at 110 us
     always begin

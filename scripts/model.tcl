@@ -5,7 +5,10 @@ namespace eval model {
         null_gain_m100_db null_gain_m75_db null_gain_m50_db null_gain_m25_db null_gain_0_db
         null_gain_p25_db null_gain_p50_db null_gain_p75_db null_gain_p100_db
         injection_m_uv injection_n_uv share_m share_n offset_m_uv offset_n_uv decay_a decay_b
+        vref_v trip_high_v release_high_v trip_low_v release_low_v out_high_v out_low_v
     }
+    # printed by the clip detector's block bench in absolute volts at its corner
+    variable clip_levels {trip_high_v release_high_v trip_low_v release_low_v out_high_v out_low_v}
 }
 
 # a parameter deck after its title line, with the given includes and parameters, and the bias reference by its
@@ -78,10 +81,12 @@ proc model::figure {figures deck name} {
     return $value
 }
 
-# the model's parameters from the figures of each deck, a dictionary deck -> figures; signs follow the
-# model: both raw offsets are in series with the non-inverting input of their amplifier
+# the model's parameters from the figures of each deck, a dictionary deck -> figures, where the entry channel
+# holds the corner's reference vref_v; signs follow the model: both raw offsets are in series with the
+# non-inverting input of their amplifier
 proc model::parameters {figures} {
     variable names
+    variable clip_levels
     set parameters [dict create \
         alpha_m [figure $figures correction alpha_m] \
         alpha_n [figure $figures null_injection alpha_n] \
@@ -92,7 +97,11 @@ proc model::parameters {figures} {
         offset_m_uv [expr {1000.0 * [figure $figures main_offset vos_mv]}] \
         offset_n_uv [expr {-1000.0 * [figure $figures null_offset offset_mv]}] \
         decay_a [figure $figures null_phase_a decay_small_4] \
-        decay_b [figure $figures phase_b decay_b]]
+        decay_b [figure $figures phase_b decay_b] \
+        vref_v [figure $figures channel vref_v]]
+    foreach name $clip_levels {
+        dict set parameters $name [figure $figures clip $name]
+    }
     foreach name $names {
         if {[string match null_gain_* $name]} {
             dict set parameters $name [figure $figures null_gain $name]

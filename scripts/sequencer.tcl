@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] files.tcl]
 
 namespace eval sequencer {
-    variable ports {vdd vss clk rst_n hold preset en ready}
+    variable ports {vdd vss clk rst_n hold clip preset en ready arm}
     variable supplies {VDD vdd VSS vss}
 }
 

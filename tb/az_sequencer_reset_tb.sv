@@ -8,20 +8,21 @@ module az_sequencer_reset_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic hold = 1'bx;
-    logic preset, en, ready;
+    logic clip = 1'bx;
+    logic preset, en, ready, arm;
     logic running = 1'b0;
-    logic armed = 1'b0;
-    logic [2:0] unknown = 3'b000;
+    logic sampling = 1'b0;
+    logic [3:0] unknown = 4'b0000;
     integer samples = 0;
     integer outputs = 0;
 
     az_sequencer dut (
-        .clk(clk), .rst_n(rst_n), .hold(hold),
-        .preset(preset), .en(en), .ready(ready)
+        .clk(clk), .rst_n(rst_n), .hold(hold), .clip(clip),
+        .preset(preset), .en(en), .ready(ready), .arm(arm)
     );
 
     task automatic sample(input string when);
-        if (!armed)
+        if (!sampling)
             return;
         samples = samples + 1;
         if ((^preset) === 1'bx) begin
@@ -35,6 +36,10 @@ module az_sequencer_reset_tb;
         if ((^ready) === 1'bx) begin
             if (!unknown[2]) $display("unknown ready %0s at %0.3f us", when, $realtime / 1000.0);
             unknown[2] = 1'b1;
+        end
+        if ((^arm) === 1'bx) begin
+            if (!unknown[3]) $display("unknown arm %0s at %0.3f us", when, $realtime / 1000.0);
+            unknown[3] = 1'b1;
         end
     endtask
 
@@ -54,29 +59,32 @@ module az_sequencer_reset_tb;
         sample("in phase B");
     end
 
-    always @(preset or en or ready) begin
+    always @(preset or en or ready or arm) begin
         #1;
         sample("after a change");
     end
 
-    // The clock is stopped and hold is unknown while rst_n is low, so only the asynchronous reset
-    // can set the outputs.
+    // The clock is stopped and hold and clip are unknown while rst_n is low, so only the asynchronous
+    // reset can set the outputs.
     initial begin
         #1 rst_n = 1'b0;
         #999;
-        armed = 1'b1;
+        sampling = 1'b1;
         sample("in reset with the clock stopped");
         running = 1'b1;
         #(4.1 * HALF) sample("in reset with the clock running");
         hold = 1'b0;
+        clip = 1'b0;
         #(0.6 * HALF) rst_n = 1'b1;
 
         // reset again between edges after the outputs have moved
         repeat (EDGES / 2) @(posedge clk);
         #(0.3 * HALF) rst_n = 1'b0;
         hold = 1'bx;
+        clip = 1'bx;
         #(0.2 * HALF) sample("in a second reset");
         #(0.2 * HALF) hold = 1'b0;
+        clip = 1'b0;
         #(0.1 * HALF) rst_n = 1'b1;
         repeat (EDGES / 2) @(posedge clk);
         #(HALF);
@@ -85,7 +93,7 @@ module az_sequencer_reset_tb;
         if (samples < 2 * EDGES)
             $display("too few samples");
         else begin
-            outputs = unknown[0] + unknown[1] + unknown[2];
+            outputs = unknown[0] + unknown[1] + unknown[2] + unknown[3];
             $display("unknown_outputs = %0d", outputs);
         end
         $finish;

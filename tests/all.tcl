@@ -195,8 +195,84 @@ set b [expr {$g0 + 1 / 5.0}]
 set target [expr {(-$b + sqrt($b * $b - 2 * $g1 * 10e-3)) / $g1}]
 check model_sloped_residual {residual_uv model_sloped.txt 10e-3} [closed_uv [expr {10e-3 + $target / 5}]]
 
+# clip and freeze on hand-set levels: out = 0.9 + 100 (signal + error) within 0.1 and 1.7 V, trip and release
+# at 1.65 and 1.6 V and at 0.15 and 0.2 V; 2 mV injected, so Cm settles at V* = -2 mV/(1/5 + 1/1000)
+set clip_program [file join $model_build clip.vvp]
+exec iverilog -g2012 -o $clip_program [file join $root model az_opamp_model.sv] [file join $here model_clip_tb.sv]
+
+proc run_clip {steps injection cycles} {
+    global clip_program model_build cases
+    set trajectory [file join $model_build clip_trajectory.txt]
+    file delete -force $trajectory
+    exec vvp -n $clip_program +model_parameters=[file join $cases model_clip.txt] +injection=$injection \
+        +cycles=$cycles +trajectory=$trajectory +steps=[file join $cases $steps]
+    set run [dict create transitions {}]
+    foreach line [split [files::read_text $trajectory] \n] {
+        if {[regexp {^cycle (\d+) (\S+) (\S+) ([01])$} $line -> k offset hold frozen]} {
+            dict set run cycle $k [list $offset $hold $frozen]
+        } elseif {[regexp {^clip ([01]) at (\S+)$} $line -> level at]} {
+            dict lappend run transitions $level [format %.4g $at]
+        }
+    }
+    if {[dict size [dict get $run cycle]] != $cycles} {
+        error "[dict size [dict get $run cycle]] cycles of $cycles"
+    }
+    return $run
+}
+
+proc cycle_of {run k field} {
+    return [lindex [dict get $run cycle $k] [lsearch {offset hold frozen} $field]]
+}
+
+set rate [expr {log(2.0)}]
+set settled [expr {-2e-3 / (1 / 5.0 + 1 / 1000.0)}]
+
+# arm low: a clipped phase B winds Cm at ln(1/d_B) (V* - V_rail) a phase, V_rail the hold level at which out
+# reaches the rail, here 5 x ((1.7 - 0.9)/100 - 20 mV - 2 mV) = -70 mV
+set run [run_clip clip_wind.txt 2e-3 12]
+check model_clip_wind {
+    closed_uv [expr {[cycle_of $run 10 hold] - [cycle_of $run 9 hold]}]
+} [closed_uv [expr {$rate * ($settled + 70e-3)}]]
+check model_clip_error {closed_uv [cycle_of $run 10 offset]} [closed_uv -12e-3]
+# with the signal gone out stays clipped until Cm reaches 5 x ((1.7 - 0.9)/100 - 2 mV) = 30 mV, then settles
+set reach [expr {([cycle_of $run 10 hold] - 30e-3) / ($rate * (30e-3 - $settled))}]
+check model_clip_unwind {closed_uv [cycle_of $run 11 hold]} \
+    [closed_uv [expr {$settled + 0.5 ** (1 - $reach) * (30e-3 - $settled)}]]
+check model_clip_transitions {dict get $run transitions} {1 295 0 330.1}
+set run [run_clip clip_wind_low.txt 2e-3 10]
+check model_clip_wind_low {
+    closed_uv [expr {[cycle_of $run 10 hold] - [cycle_of $run 9 hold]}]
+} [closed_uv [expr {$rate * ($settled - 50e-3)}]]
+check model_clip_span {closed_uv [cycle_of [run_clip clip_span.txt 2e-3 12] 12 hold]} [closed_uv 0.1]
+
+# arm high: the freeze keeps Cm through the clipped phases B and is released by the phase A in which clip falls
+set run [run_clip clip_freeze.txt 2e-3 13]
+check model_freeze_hold {
+    lmap k {10 11 12} {expr {[cycle_of $run $k hold] == [cycle_of $run 9 hold]}}
+} {1 1 1}
+check model_freeze_phases {lmap k {9 10 11 12 13} {cycle_of $run $k frozen}} {0 1 1 1 0}
+check model_freeze_error {closed_uv [cycle_of $run 11 offset]} [closed_uv -12e-3]
+check model_freeze_released {expr {[cycle_of $run 13 hold] != [cycle_of $run 12 hold]}} 1
+set run [run_clip clip_disarm.txt 2e-3 12]
+check model_freeze_disarmed {lmap k {10 11 12} {cycle_of $run $k frozen}} {1 1 0}
+check model_freeze_disarmed_wind {
+    closed_uv [expr {[cycle_of $run 12 hold] - [cycle_of $run 11 hold]}]
+} [closed_uv [expr {$rate * ($settled + 70e-3)}]]
+set run [run_clip clip_mid_phase.txt 2e-3 11]
+check model_freeze_mid_phase {
+    list [expr {[cycle_of $run 10 hold] == [cycle_of $run 9 hold]}] [cycle_of $run 10 frozen] \
+        [cycle_of $run 11 frozen]
+} {1 1 0}
+
+# 10 mV injected clips out from time zero until the first phase B has brought Cm below 5 x (8 mV - 10 mV)
+check model_clip_start {dict get [run_clip clip_none.txt 10e-3 2] transitions} {0 130.1}
+
+# clip falls at the release level, not at the trip level, at either rail
+check model_clip_release {dict get [run_clip clip_release.txt 0 1] transitions} {1 30 0 50 1 70 0 85}
+fails model_clip_steps_garbled {run_clip clip_garbled.txt 2e-3 12}
+
 # parameter reader
-foreach case {missing garbled extra unknown repeated range} {
+foreach case {missing garbled extra unknown repeated range levels no_level} {
     fails model_reader_$case {run_model model_parameters_$case.txt 10e-3}
 }
 fails model_reader_no_file {run_model no_such_parameters.txt 10e-3}
@@ -212,7 +288,9 @@ fails gain_table_twice {model::gain_table "nout_step 0 gain_db 79\nnout_step 0.0
 set deck_figures [dict create \
     correction {alpha_m 5.09} null_injection {alpha_n 8.2 injection_uv -4.6} injection {injection_vdd_uv 0.02} \
     sharing {share_m 4e-4 share_n 6e-4} main_offset {vos_mv -0.004} null_offset {offset_mv -0.02} \
-    null_phase_a {decay_small_4 0.52} phase_b {decay_b 0.56} \
+    null_phase_a {decay_small_4 0.52} phase_b {decay_b 0.56} channel {vref_v 0.9} \
+    clip {trip_high_v 1.75 release_high_v 1.745 trip_low_v 0.02 release_low_v 0.025 out_high_v 1.758 \
+        out_low_v 0.008 idd_ua 6.1 delay_high_ns 120 delay_low_ns 95} \
     null_gain {null_gain_m100_db 76 null_gain_m75_db 77 null_gain_m50_db 78 null_gain_m25_db 78.5 \
         null_gain_0_db 79 null_gain_p25_db 79.2 null_gain_p50_db 79.4 null_gain_p75_db 79.5 null_gain_p100_db 79.6}]
 check parameters_offsets {
@@ -220,7 +298,17 @@ check parameters_offsets {
     list [rounded [dict get $parameters offset_m_uv]] [rounded [dict get $parameters offset_n_uv]]
 } {-4 20}
 check parameters_order {lrange [dict keys [model::parameters $deck_figures]] 0 2} {alpha_m alpha_n null_gain_m100_db}
+check parameters_clip {
+    set parameters [model::parameters $deck_figures]
+    lmap name {vref_v trip_high_v release_high_v trip_low_v release_low_v out_high_v out_low_v} {
+        dict get $parameters $name
+    }
+} {0.9 1.75 1.745 0.02 0.025 1.758 0.008}
+check parameters_count {llength [dict keys [model::parameters $deck_figures]]} 26
 fails parameters_missing {model::parameters [dict remove $deck_figures phase_b]}
+fails parameters_no_clip {model::parameters [dict remove $deck_figures clip]}
+fails parameters_no_reference {model::parameters [dict remove $deck_figures channel]}
+fails parameters_clip_level {model::parameters [dict set deck_figures clip out_low_v {}]}
 fails parameters_garbled {model::parameters [dict set deck_figures sharing share_m nan]}
 
 # trajectory comparison, with the worst cycle early and late and each trajectory first

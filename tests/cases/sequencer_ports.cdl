@@ -1,3 +1,3 @@
-.SUBCKT az_sequencer clk en hold preset rst_n VSS VDD
+.SUBCKT az_sequencer arm clip clk en hold preset rst_n VSS VDD
 X_31_ hold VSS VSS VDD VDD en sky130_fd_sc_hd__inv_1
 .ENDS az_sequencer

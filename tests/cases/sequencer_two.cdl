@@ -1,5 +1,5 @@
-.SUBCKT az_sequencer clk en hold preset ready rst_n VSS VDD
+.SUBCKT az_sequencer arm clip clk en hold preset ready rst_n VSS VDD
 X_31_ hold VSS VSS VDD VDD en sky130_fd_sc_hd__inv_1
 .ENDS az_sequencer
-.SUBCKT az_sequencer clk en hold preset ready rst_n VSS VDD
+.SUBCKT az_sequencer arm clip clk en hold preset ready rst_n VSS VDD
 .ENDS az_sequencer
