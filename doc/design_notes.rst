@@ -484,7 +484,10 @@ Sequencer in the whole amplifier
    50-cycle run. The function bench therefore runs the routed gate netlist (6_final.v with the kit's functional
    cell models) in Icarus through d_cosim, with 1 kOhm on each output, and the other whole-amplifier benches drive
    preset and en from sources with the same timing. In the function bench en rises at 110.004 us and ready at
-   1110.0 us at tt (schematic), and the run takes 1 min 40 s against 63 s with sources.
+   1110.0 us at tt (schematic), and the run takes 1 min 40 s against 63 s with sources. With clip routed into
+   the sequencer and arm out of it through 1 kOhm, on a copy whose az_opamp had the ports clip and arm with clip
+   held low through 100 kOhm in place of az_clip, en and arm rose at 110.004 us, ready at 1110.0 us, and the
+   error was 0.084 uV (signoff sim function at tt on that copy, 1 min 11 s of CPU).
 
 Hold and resume
    With hold raised at 505 us, inside phase A, en falls at 550 us after a whole phase B, rises again at 650 us

@@ -62,9 +62,9 @@ timeout it rises again after two successive clip-low samples as after reset. A s
 the count of 64. A clip moves neither preset, en nor ready.
 
 The timeout lies beyond the 40 periods of the longest overdrive that the overload rows name, and it bounds the
-droop of a frozen Cm to 128 uV input-referred at ff_hot. After a timeout the loops wind Cm for as long as the overdrive lasts,
-as they did before the freeze existed. An overdrive that starts in the first periods after power-up or reset,
-before the first clip-low samples, is not frozen either.
+droop of a frozen Cm to 128 uV input-referred at ff_hot. After a timeout the loops wind Cm for as long as the
+overdrive lasts, as they did before the freeze existed. An overdrive that starts in the first periods after
+power-up or reset, before the first clip-low samples, is not frozen either.
 
 Registers
 ---------
@@ -100,10 +100,10 @@ and every instance is checked against the port count of its cell in the kit's ce
 The clock has a 20 us period and 0.25 ns of uncertainty. Every output must settle within 50 ns of the rising edge
 (an output delay of the period less 50 ns), because az_clockgen takes en in the dead time after that same edge,
 and the dead time is at least 74 ns. arm has the same window, so that the freeze latch sees its new level before
-the phase A that follows the edge. rst_n, hold and clip end on synchronisers, and their input delays of 0 to 2 us
-only bound the wiring. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 50 fF. The flow repairs both the
-slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) corner with a hold margin of 0.1 ns, and a derate of
-0.95 early and 1.05 late applies throughout.
+the phase A that follows the edge. rst_n, hold and clip end on synchronisers, and their input delays of 0 to
+2 us only bound the wiring. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 50 fF. The flow
+repairs both the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) corner with a hold margin of 0.1 ns,
+and a derate of 0.95 early and 1.05 late applies throughout.
 
 Verification
 ------------
@@ -188,22 +188,23 @@ Transistor level
 ----------------
 
 tb/az_sequencer_cells.spice runs build/logic/az_sequencer.spice with the kit's cell SPICE and the typical
-models from a supply ramp, with rst_n from a slow power-on ramp and clk driven through 1 kOhm. `make
-sequencer-cells` runs it outside CI. It first runs eight periods of the 50 kHz clock, then runs again with a
-2 us period through the 56th edge, where ready rises, to keep the run short.
+models from a supply ramp, with rst_n from a slow power-on ramp, clk driven through 1 kOhm and clip held low
+through 1 kOhm. `make sequencer-cells` runs it outside CI. It first runs eight periods of the 50 kHz clock, then
+runs again with a 2 us period through the 56th edge, where ready rises, to keep the run short.
 
-==========================================  ====================================================
-Figure                                      Value
-==========================================  ====================================================
-preset falls                                90.0014 us, 0.89 ns after the fifth rising edge
-en rises                                    110.0015 us, 1.0 ns after the sixth rising edge
-preset in reset, lowest                     1.80 V
-en and ready before their edges, highest    under 0.2 uV
-ready rises (2 us clock)                    120.0015 us, 1.0 ns after the 56th rising edge
-==========================================  ====================================================
+==============================================  ====================================================
+Figure                                          Value
+==============================================  ====================================================
+preset falls                                    90.0014 us, 0.90 ns after the fifth rising edge
+en rises                                        110.0015 us, 1.0 ns after the sixth rising edge
+arm rises                                       110.0016 us, 1.1 ns after the sixth rising edge
+preset in reset, lowest                         1.80 V
+en, ready and arm before their edges, highest   under 0.2 uV
+ready rises (2 us clock)                        120.0015 us, 1.0 ns after the 56th rising edge
+==============================================  ====================================================
 
-Two runs took 5 min 37 s and 7 min 28 s of wall time on one thread. en stays at 1.80 V from its rise to the
-end of the second run.
+Both runs took 7 min 4 s of wall time on one thread. en stays at 1.80 V from its rise to the end of the
+second run.
 
 The deck needs trtol=1 as well as reltol=1e-4. With the default trtol the solver accepted steps of about 0.5 ns
 at a clock edge in which a flip-flop's output fell with no clock at its pin, and the count missed or lost
