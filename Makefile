@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
+CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain az_clip
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -87,7 +87,7 @@ bench: netlists layout extracted
 # block benches of the leaf cells, outside CI; the figures are recorded in doc/design_notes.rst
 BLOCK_BENCHES := main_stages main_noise correction injection operating supply main_offset bias_levels bias_start \
   null_gain null_correction null_rate null_switch null_injection null_droop null_phase_a null_offset \
-  gain clock hold null_loop noise margins hold_resume
+  gain clock hold null_loop noise margins hold_resume clip
 
 blocks: netlists
 	signoff sim blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 6 --out build/blocks
@@ -96,9 +96,9 @@ blocks: netlists
 CROSSINGS := ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high
 
 crossings: netlists layout extracted
-	signoff sim crossings/crossings.toml follower open_loop null_loop noise function \
+	signoff sim crossings/crossings.toml follower open_loop null_loop noise function swing \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings/amplifier
-	signoff sim crossings/crossings.toml margins clock null_switch gain --schematic \
+	signoff sim crossings/crossings.toml margins clock null_switch gain clip --schematic \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
 
 # the offset bench on 30 fixed-seed samples at each corner, core extracted, outside CI; each run also gives the

@@ -135,6 +135,40 @@ check overload_unrecovered {overload_figures overload_unrecovered.spice} {9 50 4
 fails overload_missing {overload_figures overload_missing.spice}
 fails overload_garbled {overload_figures overload_garbled.spice}
 
+# figures of the swing bench, on known waveforms with each comparator's levels in both orders
+proc swing_figures {deck} {
+    set names {swing_high_v swing_low_v trip_high_v release_high_v trip_low_v release_low_v margin_high_mv margin_low_mv
+        clipped_margin_high_mv clipped_margin_low_mv}
+    set values {}
+    foreach value [deck_figure $deck $names] {
+        lappend values [format %.3g $value]
+    }
+    return $values
+}
+check swing_known {swing_figures swing_known.spice} {1.8 0.0503 1.82 1.81 0.02 0.0301 10.4 20.2 180 20}
+check swing_swapped {swing_figures swing_swapped.spice} {1.8 0.0503 1.81 1.82 0.03 0.02 10.5 20.3 180 20.1}
+fails swing_chatter {swing_figures swing_chatter.spice}
+fails swing_reversed {swing_figures swing_reversed.spice}
+fails swing_missing {swing_figures swing_missing.spice}
+fails swing_inside {swing_figures swing_inside.spice}
+
+# figures of the clip detector's bench, on known waveforms with the worst current and the outer levels either way
+proc clip_figures {deck} {
+    set names {trip_high_v release_high_v trip_low_v release_low_v out_high_v out_low_v idd_ua delay_high_ns
+        delay_low_ns clipped_margin_high_mv clipped_margin_low_mv}
+    set values {}
+    foreach value [deck_figure $deck $names] {
+        lappend values [format %.3g $value]
+    }
+    return $values
+}
+check clip_known {clip_figures clip_known.spice} {1.75 1.74 0.0199 0.0301 1.76 0.01 3 -100 50 9.93 9.95}
+check clip_swapped {clip_figures clip_swapped.spice} {1.75 1.75 0.0199 0.0151 1.76 0.01 3 -100 50 5.05 5.07}
+fails clip_chatter {clip_figures clip_chatter.spice}
+fails clip_order {clip_figures clip_order.spice}
+fails clip_missing {clip_figures clip_missing.spice}
+fails clip_short {clip_figures clip_short.spice}
+
 # model on hand-set parameters, against the closed form of its own equations
 set model_build [file join $root build tests]
 file mkdir $model_build

@@ -5,7 +5,7 @@ az_clockgen hold and resume with en moved mid-phase and at clock edges
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 5u 1n 1n 9.999u 20u)
 rclock clock_source clk 1k
-xclock vdd 0 clk en p1 p1b p2 p2b az_clockgen
+xclock vdd 0 clk en 0 0 p1 p1b p2 p2b az_clockgen
 cp1 p1 0 0.3p
 cp1b p1b 0 0.3p
 cp2 p2 0 0.3p
