@@ -32,4 +32,5 @@ vbreak breaks 0 pwl(0 0 12.5n 0 25n 0 37.5n 0 50n 0 62.5n 0 75n 0 87.5n 0 100n 0
 + 162.5n 0 175n 0 187.5n 0 200n 0 212.5n 0 225n 0 237.5n 0 250n 0 10u 0) r=0 td=10u
 rbreak breaks 0 1meg
 
-xamp vdd vss inp inn out ibias clk en preset az_opamp
+xamp vdd vss inp inn out ibias clk en preset clip arm az_opamp
+cclip clip vss 50f

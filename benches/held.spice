@@ -8,7 +8,8 @@ rsource ibias 0 20meg
 vclock clk 0 0
 venable en 0 0
 vpreset preset 0 0
-xamp vdd vss inp inn out ibias clk en preset az_opamp
+varm arm 0 0
+xamp vdd vss inp inn out ibias clk en preset clip arm az_opamp
 
 * the hold nodes sit at vhold, where nulling leaves them; in an operating point they would float to the leakage level
 rhold_main xamp.xcore.cm xamp.vhold 1g
@@ -16,5 +17,7 @@ rhold_main_dummy xamp.xcore.cmr xamp.vhold 1g
 rhold_null xamp.cn xamp.vhold 1g
 rhold_null_dummy xamp.cnr xamp.vhold 1g
 
-* with the clock stopped the enable latch keeps whatever state an operating point gives it, so the bench sets hold
+* with the clock stopped the enable and freeze latches keep whatever state an operating point gives them, so the
+* bench sets both
 vlatch xamp.xclock.hold 0 0
+vfreeze xamp.xclock.freeze 0 0

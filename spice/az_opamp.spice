@@ -1,9 +1,9 @@
 * auto-zero operational amplifier, level above the leaf cells
-.subckt az_opamp vdd vss inp inn out ibias clk en preset
+.subckt az_opamp vdd vss inp inn out ibias clk en preset clip arm
 
 * bias and phases
 xbias vdd vss ibias vbp vbpc vbn vbnc vhold az_bias
-xclock vdd vss clk en p1 p1b p2 p2b az_clockgen
+xclock vdd vss clk en clip arm p1 p1b p2 p2b az_clockgen
 
 * main path
 xcore vdd vss inp inn vhold nout p2 preset vbp vbpc vbn vbnc o1 az_core
@@ -12,5 +12,8 @@ xoutput vdd vss o1 out vbp az_output
 * null path
 xswitches vdd vss inp inn vhold nout nip cn cnr p1 p1b p2 p2b preset az_switches
 xnull vdd vss nip inn cn cnr vbp vbpc vbn vbnc nout az_null
+
+* clip detector on the output stage's drive
+xclip vdd vss o1 vbp clip az_clip
 
 .ends az_opamp

@@ -1,0 +1,23 @@
+the swing bench with a sweep that ends inside the 1% swing, which must fail
+* the sweep of swing_known.spice, stopped at 8 mV
+vin in 0 pwl(0 -10m 18u 8m)
+vsweep sweep 0 pwl(0 0 1u 0.001 1.5u 0.05025 2u 0.1 18u 1.7)
+* the ramps: out from 0 to 2 V and from 1.9 to 0.01 V in 20 us
+vrising rising 0 pwl(0 0 20u 2)
+vrising_flag rising_flag 0 pwl(0 1.8 0.3u 1.8 0.301u 0 18.2u 0 18.201u 1.8 20u 1.8)
+vfalling falling 0 pwl(0 1.9 20u 0.01)
+vfalling_flag falling_flag 0 pwl(0 1.8 0.952381u 1.8 0.953381u 0 19.894180u 0 19.895180u 1.8 20u 1.8)
+
+.control
+tran 10n 18u
+let input_sweep = v(in)
+let output_sweep = v(sweep)
+let output_rising = v(rising)
+let flag_rising = v(rising_flag)
+let output_falling = v(falling)
+let flag_falling = v(falling_flag)
+let half = 0.9
+let middle = 0.9
+.endc
+.include ../../benches/swing_figures.spice
+.end
