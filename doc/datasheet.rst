@@ -36,8 +36,10 @@ Block diagram
                       | S1, S2, Cn    |
                       +---------------+
    clk, en --> az_clockgen --> p1 p1b p2 p2b (to every switch)
+   clip, arm -> az_clockgen: p2 held low while both are high, until a phase A with either low
    preset ---> hold nodes tied to vhold until the loops start
    ibias ----> az_bias ------> vbp vbpc vbn vbnc vhold (to every stage)
+   o1 -------> az_clip ------> clip (out at either rail)
 
 ============ =====================================================================================================
 Block        Function
@@ -46,7 +48,8 @@ az_core      primary NMOS pair, PMOS auxiliary pair on Cm and Cm', folded cascod
 az_output    common-source output stage with Miller capacitor and zero resistor
 az_null      null amplifier with its own auxiliary pair on Cn and Cn'
 az_switches  S1 at the null input with half-size dummies, S2 and S2', Cn and Cn', the preset switches
-az_clockgen  non-overlapping phases p1 and p2 and their complements from clk and en
+az_clockgen  non-overlapping phases p1 and p2 and their complements from clk and en, and the latch that freezes p2
+az_clip      two comparators on the output stage's drive o1 that raise clip while out is clipped at either rail
 az_bias      vbp, vbpc, vbn and vbnc from ibias, and the hold level vhold from a stack of its own
 az_gain      the gain-of-100 network of the channel, outside the amplifier
 ============ =====================================================================================================
@@ -66,6 +69,8 @@ ibias   input      10 uA bias reference current, sunk from the pin
 clk     input      50 kHz nulling clock, CMOS levels, phase A while high
 en      input      high lets the phases run; low holds both loops with every hold switch open
 preset  input      high from power-up until the loops start: the four hold nodes are tied to vhold
+clip    output     high while out is clipped at either rail, a CMOS level
+arm     input      high lets a clip freeze the phase-B loop; low at reset and after a timeout
 ======  =========  ============================================================================================
 
 en and preset come from az_sequencer, whose ports are clk, rst_n, hold, preset, en and ready. en may change only

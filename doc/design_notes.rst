@@ -236,6 +236,70 @@ Overload recovery
    55 us, so some node recovers from the clip over tens of microseconds, which was not traced. Until it is built
    the row overload_recovery stays listed in signoff/pending with its best figure.
 
+Clip detector on o1
+   The gain-of-100 channel with its loops held (swing, DC sweep of the bridge, schematic) keeps its incremental
+   gain within 1% of the mid value from 0.049 to 1.735 V at tt, from 0.037 to 1.654 V at ss_cold and from 0.065
+   to 1.800 V at ff_hot, and a clipped output reaches 0.008 and 1.758 V, 0.007 and 1.667 V, and 0.010 and
+   1.849 V. A level on out referred to vdd would have to lie 33 to 46 mV under vdd at ss_cold and 51 to
+   101 mV under it at ff_hot, which do not overlap, and the lower rail leaves 18 to 38 mV, so no comparator of
+   out against a fixed or rail-referred level meets the level line at every corner. The drive of the output
+   stage separates the two states widely. At the upper rail the output NMOS M1 is off, while it still carries 12
+   to 30% of its quiescent current at the edge of the swing, and at the lower rail o1 rises to the first
+   stage's saturated level, far above its level at the edge. az_clip therefore senses o1, and its ports are
+   vdd, vss, o1, vbp and clip. The upper comparator sets one finger of M1 (W=10, L=0.5, gate on o1) against a
+   narrow copy of the vbp source, the lower one sets a long NMOS on o1 (W=0.42, L=12) against vbp copies, and
+   each has a switched vbp source for its hysteresis. o1 sees only the gates of these two devices and a wire
+   estimate of 10 fF, and the follower at tt gave 7.23 MHz and 78.9 deg with the detector, against 7.23 MHz
+   and 79.0 deg before it (follower, core extracted).
+
+First sizing of the upper comparator
+   With a W=4 finger against a W=1, L=2 vbp copy the upper comparator tripped at o1 = 0.607 V, where out was
+   1.729 V at tt, inside the swing (a scratch copy of the clip bench on a prototype of the cell, schematic). The
+   W=1 copy carries 1.03 uA at tt, not the 0.64 uA that a 400th of the 255 uA of the output source would give,
+   and a finger at 0.9 V of drain carries a 24th of M1's current at out's level rather than a 25th. With a
+   whole finger of M1 (W=10) the detector trips with M1 near 5% of the source current and releases near 8%,
+   which puts both levels between the edge of the swing and the clipped level at every corner.
+
+Hysteresis lost in a DC sweep
+   The swing bench first took the clip levels from DC sweeps of the bridge up and down. Every point of the held
+   amplifier was solved by dynamic gmin stepping (242 of 242 points at tt, and the same with az_core, az_output
+   and az_bias alone), which resets the comparators, so the trip and release levels came out equal (1.748 V at
+   the upper rail, a scratch copy of the swing bench, schematic). The levels now come from a transient ramp of
+   the bridge, 24 mV in 200 us each way, and agree within 0.3 mV with a ramp four times slower. The ramp is not
+   fit for the swing itself: its 1% edge at tt moved from 1.742 V to 1.749 V when the ramp was slowed, against
+   1.735 V from the DC sweep, so the swing still comes from a DC sweep at 40 uV a step.
+
+Delay of the detector
+   In copies of the overload bench with a 30 mV and a -20 mV bridge signal the first stage moved o1 at 0.38 to
+   0.78 V/us while out was at a rail (tt, ss_cold and ff_hot, schematic), and the clip bench moves o1 at 0.4 V/us.
+   A slower o1 gives a longer delay at the lower rail, 33, 14 and 5.8 ns at 0.4, 1 and 4 V/us at tt (clip and
+   copies of it at the faster rates). At the upper rail out lags o1, and clip rises 166 to 183 ns before out
+   reaches its trip level. The clock generator adds 0.79 to 1.25 ns from clip to p2 (clock).
+
+Freeze latch in the clock generator
+   The latch is a pair of cross-coupled NAND gates, set by NAND(arm, clip) and released by NAND(phase A,
+   NAND(arm, clip)), so a set always wins, and p2's NAND takes its third input from the latch. With its 18
+   devices the dead time at ff_hot moved from 79.50 to 79.52 ns and the skew at ss_cold from 0.28 to 0.29 ns, and
+   the static current at ff_hot rose from 626 to 735 nA against 1000 nA, from the leakage of the new gates
+   (clock, schematic, before and after).
+
+   ======================================== ========= ========= =========
+   Figure (clip, swing and clock, schematic) tt        ss_cold   ff_hot
+   ======================================== ========= ========= =========
+   trip and release at the upper rail        1.752,    1.661,    1.842,
+                                             1.750 V   1.659 V   1.839 V
+   trip and release at the lower rail        15.7,     11.9,     19.3,
+                                             25.6 mV   19.0 mV   31.5 mV
+   margin to the swing, upper and lower      14.9,     5.5,      39.8,
+                                             23.8 mV   17.6 mV   33.8 mV
+   margin to the clipped output (swing)      6.1,      5.8,      6.9,
+                                             7.3 mV    5.3 mV    9.4 mV
+   current of az_clip, worst state           1.51 uA   1.52 uA   1.57 uA
+   delay at the upper and lower rail         -178,     -183,     -166,
+                                             33 ns     25 ns     41 ns
+   clip to p2 falling                        0.96 ns   1.25 ns   0.79 ns
+   ======================================== ========= ========= =========
+
 Systematic offset
 -----------------
 

@@ -25,8 +25,10 @@ Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS opera
                     | S1, S2, Cn    |
                     +---------------+
  clk, en --> az_clockgen --> p1 p1b p2 p2b (to every switch)
+ clip, arm -> az_clockgen: p2 held low while both are high, until a phase A with either low
  preset ---> hold nodes tied to vhold until the loops start
  ibias ----> az_bias ------> vbp vbpc vbn vbnc vhold (to every stage)
+ o1 -------> az_clip ------> clip (out at either rail)
 ```
 
 ## Results
@@ -82,6 +84,8 @@ and `make tolerance` moves the offset with no mismatch sample by 0.005 uV at mos
 | clk | input | 50 kHz nulling clock, phase A while high |
 | en | input | high lets the phases run; low holds both loops, every hold switch open |
 | preset | input | high from power-up until the loops start: the four hold nodes are tied to vhold; low before en rises |
+| clip | output | high while out is clipped at either rail, a CMOS level |
+| arm | input | high lets a clip freeze the phase-B loop; low at reset and after a timeout |
 
 ## Use
 
