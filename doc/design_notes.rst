@@ -300,6 +300,9 @@ Freeze latch in the clock generator
    clip to p2 falling                        0.96 ns   1.25 ns   0.79 ns
    ======================================== ========= ========= =========
 
+   At ff, 1.7 V and 85 C with res and cap low the swing ends at 1.614 V, clip rises at 1.654 V and falls at
+   1.652 V, and the clipped output reaches 1.660 V (swing, crossing ff_low_supply_hot, core extracted).
+
 Systematic offset
 -----------------
 
