@@ -237,7 +237,7 @@ Overload recovery
    the row overload_recovery stays listed in signoff/pending with its best figure.
 
 Clip detector on o1
-   The gain-of-100 channel with its loops held (swing, DC sweep of the bridge, schematic) keeps its incremental
+   The gain-of-100 channel with its loops held (swing, DC sweep of the bridge, core extracted) keeps its incremental
    gain within 1% of the mid value from 0.049 to 1.735 V at tt, from 0.037 to 1.654 V at ss_cold and from 0.065
    to 1.800 V at ff_hot, and a clipped output reaches 0.008 and 1.758 V, 0.007 and 1.667 V, and 0.010 and
    1.849 V. A level on out referred to vdd would have to lie 33 to 46 mV under vdd at ss_cold and 51 to
@@ -266,8 +266,9 @@ Hysteresis lost in a DC sweep
    and az_bias alone), which resets the comparators, so the trip and release levels came out equal (1.748 V at
    the upper rail, a scratch copy of the swing bench, schematic). The levels now come from a transient ramp of
    the bridge, 24 mV in 200 us each way, and agree within 0.3 mV with a ramp four times slower. The ramp is not
-   fit for the swing itself: its 1% edge at tt moved from 1.742 V to 1.749 V when the ramp was slowed, against
-   1.735 V from the DC sweep, so the swing still comes from a DC sweep at 40 uV a step.
+   fit for the swing itself: its 1% edge at tt moved from 1.742 V (swing, core extracted) to 1.749 V (a scratch
+   copy with the slower ramp, schematic) against 1.735 V from the DC sweep, so the swing still comes from a DC
+   sweep at 40 uV a step.
 
 Delay of the detector
    In copies of the overload bench with a 30 mV and a -20 mV bridge signal the first stage moved o1 at 0.38 to
@@ -284,7 +285,7 @@ Freeze latch in the clock generator
    (clock, schematic, before and after).
 
    ======================================== ========= ========= =========
-   Figure (clip, swing and clock, schematic) tt        ss_cold   ff_hot
+   Figure                                   tt        ss_cold   ff_hot
    ======================================== ========= ========= =========
    trip and release at the upper rail        1.752,    1.661,    1.842,
                                              1.750 V   1.659 V   1.839 V
@@ -299,6 +300,9 @@ Freeze latch in the clock generator
                                              33 ns     25 ns     41 ns
    clip to p2 falling                        0.96 ns   1.25 ns   0.79 ns
    ======================================== ========= ========= =========
+
+   The levels and margins come from the swing bench with the core extracted, the current and delays from the
+   clip bench and the last line from the clock bench, both on the schematics.
 
    At ff, 1.7 V and 85 C with res and cap low the swing ends at 1.614 V, clip rises at 1.654 V and falls at
    1.652 V, and the clipped output reaches 1.660 V (swing, crossing ff_low_supply_hot, core extracted).
