@@ -6,9 +6,9 @@ xgain out inn vref vss az_gain
 rload out vref 10k
 cload out vref 10p
 
-* a dc source for the sweep of the swing, and from the lower rail to the upper one and back, 24 mV in 200 us each
-* way, for the clip levels; a dc sweep solves every point of the held amplifier by gmin stepping, which resets the
-* comparators and loses their hysteresis
+* the bridge is swept at dc for the swing, and ramped from the lower rail to the upper one and back, 24 mV in 200 us
+* each way, for the clip levels. A dc sweep solves every point of the held amplifier by gmin stepping, which resets
+* the comparators and loses their hysteresis.
 vbridge bridge vref dc 0 pwl(0 -12m 10u -12m 210u 12m 220u 12m 420u -12m 430u -12m)
 rbridge bridge inp 5k
 

@@ -15,8 +15,8 @@ rload out vref 10k
 cload out vref 10p
 
 * o1 from 0.7 V, inside the swing at every corner, down until out clips at the upper rail, up until it clips at
-* the lower one and back, each rail 10 us; o1 rests at 0.2 V and at vdd - 0.25 V, nearer the middle than the first
-* stage's own levels when out clips, so the clipped levels of out are the least that the amplifier reaches
+* the lower one and back, resting 10 us at each rail. The rests at 0.2 V and vdd - 0.25 V lie nearer the middle
+* than the first stage's own levels when out clips, so the clipped levels of out are the least the amplifier reaches.
 vdrive drive 0 pwl(0 0.7 10u 0.7 110u 0.2 120u 0.2 320u {vdd-0.25} 330u {vdd-0.25} 430u 0.7 440u 0.7)
 rdrive drive o1 10k
 
@@ -43,7 +43,7 @@ let top = v(vdd)[0] - 0.25
 set top = "$&top"
 
 * o1 moved at 0.4 V/us to each rail, the least rate at which the first stage moved it with out at a rail in the
-* overload runs; the delay grows as o1 slows
+* overload runs, because the delay grows as o1 slows
 let ramp_end = 1u + ($start - 0.2)/0.4e6
 let rest_end = ramp_end + 4u
 alter @vdrive[pwl] = [ 0 $start 1u $start $&ramp_end 0.2 $&rest_end 0.2 ]
