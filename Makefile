@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain
+CELLS := az_bias az_core az_null az_switches az_clockgen az_output az_gain az_clip
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -87,7 +87,7 @@ bench: netlists layout extracted
 # block benches of the leaf cells, outside CI; the figures are recorded in doc/design_notes.rst
 BLOCK_BENCHES := main_stages main_noise correction injection operating supply main_offset bias_levels bias_start \
   null_gain null_correction null_rate null_switch null_injection null_droop null_phase_a null_offset \
-  gain clock hold null_loop noise margins hold_resume
+  gain clock hold null_loop noise margins hold_resume clip
 
 blocks: netlists
 	signoff sim blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 6 --out build/blocks
