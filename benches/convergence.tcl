@@ -106,7 +106,7 @@ proc write_deck {path control} {
     if {$sequenced} {
         puts $channel ".param settled=0"
         puts $channel ".include [file join $root benches channel.spice]"
-        puts $channel ".include [file join $root benches sequencer.spice]"
+        puts $channel [string map [list {$ROOT} $root] [files::read_text [file join $root benches sequencer.spice]]]
         puts $channel "vholdsource holdsource 0 0"
     } else {
         puts $channel ".param enable_at=110.002u"
@@ -121,6 +121,9 @@ proc write_deck {path control} {
 # sequenced from power-up: 50 cycles of the whole amplifier alone, and the first rise of arm against the first
 # fall of clip once the loops run
 if {$sequenced} {
+    if {![file readable [file join $root build logic az_sequencer_cosim.vvp]]} {
+        fail "no routed sequencer build/logic/az_sequencer_cosim.vvp (make logic)"
+    }
     cd $folder
     write_deck [file join $folder sequenced.spice] {.control
 save v(out) v(vref) v(vdd) v(clip) v(arm) v(en)
