@@ -1,7 +1,8 @@
 * figures of an overload run of the channel; the including deck runs tran and then defines the vectors error
 * (input-referred, V), hold_level (V(cm) - V(cmr)), output, rail (the supply node that out clips towards),
 * phase_b (p2), enable (en) and supply, and the scalars overdrive_start and overdrive_end (times inside a
-* phase), after (clock periods measured after the overdrive) and first_fall (a falling clk edge before en rises)
+* phase), after (clock periods measured after the overdrive), first_fall (a falling clk edge before en rises)
+* and full_scale_from (the time from which the full-scale signal counts as held)
 .control
 let period = 20u
 let half = 0.5*supply[length(supply) - 1]
@@ -72,8 +73,8 @@ end
 let cm_shift_mv = (hold_end - hold_start)*1e3
 
 * Every phase-B slot with en high, clk low from a falling edge to the next rising one, is frozen when p2 is
-* low anywhere in it past the dead time. The full-scale slots lie wholly before the overdrive or start two
-* periods after it; the overdrive's slots are those that it overlaps.
+* low anywhere in it past the dead time. The full-scale slots start at full_scale_from or later and lie wholly
+* before the overdrive, or start two periods after it; the overdrive's slots are those that it overlaps.
 let frozen_full_scale = 0
 let frozen_overdrive = 0
 let full_scale_slots = 0
@@ -100,7 +101,11 @@ while slot + 0.5*period <= run_end
       let frozen = 1
     end
     let slot_end = slot + 0.5*period
-    if slot_end <= overdrive_start or slot >= overdrive_end + 2*period
+    let before_overdrive = 0
+    if slot >= full_scale_from and slot_end <= overdrive_start
+      let before_overdrive = 1
+    end
+    if before_overdrive > 0 or slot >= overdrive_end + 2*period
       let full_scale_slots = full_scale_slots + 1
       let frozen_full_scale = frozen_full_scale + frozen
     end

@@ -1,12 +1,12 @@
 recovery of the gain-of-100 channel after forty periods clipped at the upper rail, sequenced by az_sequencer
 .include spice/az_opamp.spice
-.param signal=7m
+.param signal=0
 .param settled=0
 .include benches/channel.spice
 .include benches/sequencer.spice
 vholdsource holdsource 0 0
 
-* full scale, the largest bridge signal of the 1% swing at every corner and crossing
+* full scale, the largest bridge signal of the 1% swing at every corner and crossing, reached by a step from zero
 .control
 set full_scale = 7m
 set overdrive = 30m

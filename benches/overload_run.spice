@@ -1,17 +1,21 @@
-* overload run of the gain-of-100 channel sequenced by az_sequencer: the bridge holds the full-scale signal
-* from power-up, steps to the overdrive 3 us into the phase B of the sixth nulling period, holds it for a
-* number of whole periods and steps back, again 3 us into a phase B; the including deck sets full_scale,
-* overdrive, overdrive_periods, after (periods measured after the overdrive) and rail (vdd or vss)
+* overload run of the gain-of-100 channel sequenced by az_sequencer: the bridge sits at zero from power-up,
+* steps to the full-scale signal 3 us into the phase B of the sixth nulling period, steps on to the overdrive
+* 3 us into the phase B of the 21st, holds it for a number of whole periods and steps back to full scale, again
+* 3 us into a phase B; the including deck sets full_scale, overdrive, overdrive_periods, after (periods measured
+* after the overdrive) and rail (vdd or vss)
 .control
 let period = 20u
 let first_fall = 20u
-let overdrive_start = 223u
+let step_time = 223u
+let full_scale_from = step_time + 2*period
+let overdrive_start = 523u
 let overdrive_end = overdrive_start + $overdrive_periods*period
 let after = $after
 let stop = overdrive_end + after*period + 1u
 let step_end = overdrive_end + 1n
 let step_start = overdrive_start + 1n
-alter @vbridge[pwl] = [ 0 $full_scale $&overdrive_start $full_scale $&step_start $overdrive $&overdrive_end $overdrive $&step_end $full_scale ]
+let full_scale_start = step_time + 1n
+alter @vbridge[pwl] = [ 0 0 $&step_time 0 $&full_scale_start $full_scale $&overdrive_start $full_scale $&step_start $overdrive $&overdrive_end $overdrive $&step_end $full_scale ]
 
 save v(out) v(vref) v(bridge) v(vdd) v(vss) v(en) v(clip) v(arm) v(xamp.xcore.cm) v(xamp.xcore.cmr) v(xamp.p2)
 tran 100n $&stop uic

@@ -225,9 +225,10 @@ X1 and X3). Each fix is in the architecture.
    * - W6
      - No bench clipped the output, so the recovery from an overpressure of the bridge was unknown.
      - medium
-     - Overload bench: five periods of a 30 mV bridge signal, then back to 5 mV.
-     - row overload_recovery, at most 20 periods at every corner, listed in signoff/pending with its best
-       figure and the recorded attempts (design notes, Overload recovery).
+     - Overload benches for either rail: five periods of a 30 mV bridge signal, then back to the full-scale
+       signal; later the freeze of the phase-B loop (rows Y1 to Z4 and C1 to C4).
+     - rows overload_recovery (five samples a corner) and overload_recovery_low, at most 10 periods at every
+       corner, tightened from the first 20.
    * - W7
      - CI printed only the pending rows of the configurations it ran.
      - low
@@ -250,3 +251,85 @@ X1 and X3). Each fix is in the architecture.
        corner.
      - make tolerance (the offset bench at reltol 1e-4 and 1e-5 at tt, ss_cold and ff_hot), recorded in the
        design notes.
+
+Overload recovery
+-----------------
+
+The overload bench of the repaired design gave 21 to 22 periods against the 20 of the first plan. A restart of
+the nulling through the sequencer on a clip was read against the specification, the sequencer's RTL and the
+recorded trials, and found unsound; the plan then froze the phase-B loop while the output is clipped, with the
+sequencer arming the freeze and timing it out. That plan was read again, working power-up, the injected offsets,
+overdrives that start in either phase or the dead time, clip edges near the phase edges, holds, resets and the
+timeout (rows Z1 to Z4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - A restart presets Cn with Cm, so both loops null from their raw offsets, and ten periods after a
+       five-period overdrive the null amplifier's 3-sigma offset alone leaves 13.8 uV at ss_cold.
+     - high
+     - No preset on an overload: Cm and Cn keep their charge and the phase-B loop is frozen while the output is
+       clipped.
+     - row overload_recovery at every corner on the offset row's five fixed-seed samples.
+   * - Y2
+     - A restart that waits for clip low reads clip with the loops open, where out carries 100 times the raw
+       offset, so a signal near full scale holds clip high until the timeout.
+     - high
+     - The freeze keeps the nulled offset, so clip is read on the nulled output; both levels of each comparator
+       lie outside the 1% swing.
+     - rows full_scale_freeze and full_scale_freeze_low (no frozen phase B while the full-scale signal is held);
+       rows of the swing bench (every level outside the swing and inside the clipped output).
+   * - Y3
+     - An overload during a hold, armed, would preset all four holds and leave the raw offset for the rest of
+       the hold.
+     - high
+     - The freeze acts on p2 alone, which is low in a hold anyway, and touches neither preset, en nor ready.
+     - row logic_bench: the run clip_in_hold of the sequencer's bench.
+   * - Y4
+     - Lowering ready on a restart costs a full start-up of 54 periods for every overpressure.
+     - low
+     - ready is left alone by the freeze.
+     - row logic_bench: every run checks ready against its own count.
+   * - Y5
+     - The function bench already took 2 min of CPU at ss_cold, az_clip adds devices to every whole-amplifier
+       run, and a 40-period overdrive needs about 1.7 ms of simulated time.
+     - low
+     - The 40-period case is a make target outside CI.
+     - make overload at the three corners and the timing of the function bench, recorded in the design notes.
+   * - Z1
+     - A latch released only by a phase A with clip low can lock the loop: it may come up set from the supply ramp
+       with 10 mV injected and the output at the rail, or a forced arm latches a wound Cm.
+     - high
+     - The latch is released by any phase A with clip low or arm low, so reset, power-up and the timeout clear it
+       before a phase B.
+     - rows clipped_start and clipped_start_arm (15 mV injected at ss_cold through the routed sequencer) and the
+       planted fault arm_at_reset aimed at clipped_start; the runs reset_frozen and timeout of the sequencer's
+       bench (row logic_bench); the freeze rows of the clock bench in make blocks.
+   * - Z2
+     - A timeout after 32 clipped edges falls inside a 40-period overdrive and leaves six phases B of free
+       winding.
+     - high
+     - The timeout comes after 64 clipped edges.
+     - make overload (40 clipped periods at the three corners); the runs interrupted and timeout of the
+       sequencer's bench.
+   * - Z3
+     - arm lowered with en leaves the first two periods after a hold unprotected, and a forced arm after a fixed
+       count freezes a Cm that has already wound.
+     - high
+     - arm rises only after two successive clip-low samples, stays high through holds, and falls only at reset
+       and at the timeout.
+     - row logic_bench: the runs after_hold, overdriven_start and preset_clip; the planted fault arm_at_reset,
+       aimed at logic_bench and at clipped_start.
+   * - Z4
+     - With only the trip levels outside the 1% swing, a release level inside it keeps clip high after a short
+       overdrive for as long as a full-scale signal lasts.
+     - medium
+     - Both levels of each comparator lie outside the swing at every corner.
+     - rows of the swing bench; rows full_scale_freeze and full_scale_freeze_low.

@@ -249,7 +249,7 @@ proc plots::overload {root runs} {
 set multiplot layout 3,1 title "five periods clipped at the upper rail at tt, nominal, core extracted"
 set lmargin 10
 set rmargin 3
-set xrange [200:560]
+set xrange [500:860]
 set format x ""
 set ylabel "out (V)"
 plot "@FILE" using ($1*1e6):2 with lines lw 2 notitle

@@ -131,6 +131,7 @@ proc overload_figures {deck} {
 check overload_known {overload_figures overload_known.spice} {6 50 4 30 1 6 6}
 check overload_swapped {overload_figures overload_swapped.spice} {6 -50 4 20 2 6 6}
 check overload_unrecovered {overload_figures overload_unrecovered.spice} {9 50 4 30 1 6 6}
+check overload_late_start {overload_figures overload_late_start.spice} {6 -50 4 20 1 6 5}
 fails overload_missing {overload_figures overload_missing.spice}
 fails overload_garbled {overload_figures overload_garbled.spice}
 fails overload_no_phase {overload_figures overload_no_phase.spice}

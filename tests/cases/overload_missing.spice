@@ -25,6 +25,7 @@ let overdrive_start = 43u
 let overdrive_end = 143u
 let after = 8
 let first_fall = 20u
+let full_scale_from = 0
 .endc
 .include ../../benches/overload_figures.spice
 .end
