@@ -23,6 +23,10 @@ proc model::block_deck {source includes parameters reference} {
     set body [join [lrange $lines 1 end] \n]
     regsub -line -all {^\.include\s+bias_reference\.spice\s*$} $body ".include $reference" body
 
+    # any other include by a bare name lies beside the deck
+    set folder [file dirname [file normalize $source]]
+    regsub -line -all {^\.include\s+([^/\s]+)\s*$} $body ".include $folder/\\1" body
+
     set text "[lindex $lines 0], for the model\n"
     foreach path $includes {
         append text ".include $path\n"

@@ -390,6 +390,11 @@ check block_deck_reference {
     regexp -line {^\.include \S+/benches/blocks/bias_reference\.spice$} \
         [model::block_deck [file join $root benches blocks null_gain.spice] {} {} /x/benches/blocks/bias_reference.spice]
 } 1
+check block_deck_beside {
+    set text [model::block_deck [file join $root benches blocks clip.spice] {} {} /x/bias_reference.spice]
+    list [regexp -line "^\\.include [file join $root benches blocks clip_figures.spice]\$" $text] \
+        [regexp -line {^\.include clip_figures} $text]
+} {1 0}
 fails block_deck_missing {model::block_deck [file join $cases no_such_deck.spice] {} {} x}
 
 # optimum-ratio terms, known answers

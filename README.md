@@ -8,6 +8,15 @@ while the clock is high (phase A) and nulls the main path onto Cm while it is lo
 auxiliary pair at the hold level vhold. The technique follows the continuous-time auto-zero amplifier of
 Dzahini and Ghazlane, "A very low offset voltage auto-zero stabilized CMOS operational amplifier", section II.
 
+While the output is clipped the gain network no longer closes the main loop, and a phase B would wind Cm away
+from its nulled level. az_clip watches the output stage's drive o1 and raises clip while out is at either rail,
+and az_clockgen then holds S3 open (the phase-B loop frozen) as long as the sequencer's arm is high, so Cm keeps
+its correction through the overload. At the end of each frozen phase B the null amplifier, whose input stays on
+inp, shows which way the channel's error points; when it would pull out off the clipped rail, the hold itself
+is what keeps out there, and the next phase B runs with S3 closed to unwind it. az_sequencer raises arm only
+after clip has been seen low at two successive clock edges, so the clipped start of a large offset is nulled
+first, and drops it after 64 successive clipped edges.
+
 ```
                     +---------------+  o1  +-------------+
  inp ---+---------->| az_core       |----->| az_output   |-------> out
@@ -98,13 +107,14 @@ stock flow, then run the sign-off on every configuration in signoff/ and the pro
 
     make check
 
-Six longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
+Seven longer runs stay outside CI, and their results are recorded in doc/design_notes.rst: `make blocks` runs
 the block benches of every leaf cell at the three corners, `make crossings` runs the short whole-amplifier
 benches and the shortest block bench of every leaf cell at the crossings of the supply, temperature and passive
 ranges, `make mismatch` runs the offset bench on 30 fixed-seed mismatch samples at each corner with the raw
 offset of each sample before nulling, `make ratio` prints the optimum-ratio analysis from the model's parameter
 decks at the three corners, and `make tolerance` compares the per-cycle trajectory of the offset bench with no
-mismatch sample at reltol 1e-4 and 1e-5 at the three corners. `make blocks` also runs the hold and resume of the nulling with the sequencer at
+mismatch sample at reltol 1e-4 and 1e-5 at the three corners, and `make overload` clips the output for 40
+periods at the three corners. `make blocks` also runs the hold and resume of the nulling with the sequencer at
 ss_cold and ff_hot. `make plots` and `make plot` redraw the datasheet's curves and the plot of the drawn core;
 `make plots` installs gnuplot from the Debian packages where it is missing and draws the offset histogram from
 the results of `make mismatch`.
@@ -128,7 +138,7 @@ built is listed in signoff/pending, which every run prints.
 | spice/ | az_opamp.spice, the top level above the leaf cells |
 | benches/ | ngspice decks and the convergence command; benches/blocks/ holds the block benches, benches/model/ the model's own parameter decks |
 | model/ | the real-number model of the nulling, its convergence testbench and the configuration of its runs outside CI |
-| blocks/, crossings/, tolerance/ | configurations of the block benches, of the crossings and of the tenfold tolerance run, run outside CI |
+| blocks/, crossings/, tolerance/, overload/ | configurations of the block benches, of the crossings, of the tenfold tolerance run and of the 40-period overload, run outside CI |
 | rtl/ | the sequencer az_sequencer |
 | tb/ | the sequencer's testbench, reset test and transistor-level deck |
 | flow/ | configuration and constraints of the sequencer's OpenROAD flow |
