@@ -5,7 +5,7 @@ model/az_opamp_model.sv replays the nulling of the amplifier cycle by cycle in I
 holds the two hold voltages, V_cm = V(cm) - V(cmr) and V_cn = V(cn) - V(cnr), and the level u of nout, all
 against vhold, and gives the input-referred error of the gain-of-100 channel as the mean of each clock period.
 It also gives the channel's output between its clipped levels, the clip detector's output with its hysteresis,
-and the freeze of the phase-B loop that clip and arm set.
+the freeze of the phase-B loop that clip and arm set, and the unwinding of a freeze that holds Cm wound.
 The technique and the optimum-ratio analysis follow Dzahini and Ghazlane, "A very low offset voltage auto-zero
 stabilized CMOS operational amplifier", section II.
 
@@ -83,8 +83,26 @@ alpha_m ln(1/d_B) (x* - x_rail) a phase, where x_rail = (out_rail - vref)/100 - 
 clip rises when out reaches trip_high or falls to trip_low, and falls when out comes back below release_high
 and above release_low. While clip and arm are both high the phase-B loop is frozen. A phase B in progress
 becomes a hold at once, keeping the charge shared when S3 closed but skipping its settling and the step of S3,
-and every later phase B is a hold. The freeze is released by a phase A during which clip or arm is low, at its
-start or at the moment within it that either falls. A frozen phase B, like a hold, leaves nout at N^-1(e_n).
+and every later phase B is a hold unless the freeze unwinds. The freeze is released by a phase A during which
+clip or arm is low, at its start or at the moment within it that either falls.
+
+In a frozen phase B S1 still puts the channel's error on the null amplifier while S3 is open, so the phase
+leaves nout at
+
+    u <- N^-1(e_n - x(V_seen)),   limited to the measured span of +-100 mV
+
+At the end of each frozen phase B the model takes the direction in which the phase-B update would move Cm and
+compares it with the rail that clip reports:
+
+    up = (V_cm* > V_seen),   w <- clip_high XOR up
+
+where clip_high is the comparator of the upper rail alone. w is high when the update would bring out off its
+rail, with out clipped high and V_cm* below V_high or clipped low and V_cm* above V_low. Then the wound hold,
+not the signal, keeps out clipped. If the freeze still holds at the next phase A, unwind takes w there, and
+while unwind is high every phase B runs as an ordinary phase B, with the charge sharing, the settling or clipped
+ramp and the step of S3 above, although the freeze stays set. w and unwind keep their levels through an
+unwinding phase B, so unwind stays high until the freeze is released, which clears both. With up pointing at
+the clipped rail the overdrive is real, w stays low and every phase B of the freeze is a hold.
 
 Parameters
 ----------
@@ -158,8 +176,13 @@ cycles. The per-cycle trajectories differ most in the first five cycles. The mod
 the charge that S2 and S3 take when they close and the settling of the channel after each phase.
 
 The clip has no delay in the model, so a freeze skips a whole phase B where the transistors wind Cm for up to
-200 ns before p2 falls, and a phase B in which out leaves the rail lowers clip only at its end. The error of a
-phase A or of a hold is taken with the signal and the holds at its end. The ramp of a clipped phase B has the
-loop's small-signal rate and stops at +-100 mV, where the transistors wound Cm by 150 to 240 mV in five clipped
-periods at about 3.4 mV/us. With 10 mV injected the output is clipped at the start of nulling, which lowers the
+200 ns before p2 falls, and a phase B in which out leaves the rail lowers clip only at its end. Nor does the
+model wind Cm over the settling of a step of the signal, which the transistors do by 2 to 4 mV as out
+approaches a rail. The error of a phase A or of a hold is taken with the signal and the holds at its end. The
+ramp of a clipped phase B has the loop's small-signal rate and stops at +-100 mV, where the transistors wound Cm
+by 150 to 240 mV in five clipped periods at about 3.4 mV/us. An unwinding phase B that starts clipped ramps at
+the same rate, ln(1/d_B) (V_rail - V_cm*) a phase, which is slow when the signal holds out near a release
+level. A frozen phase B leaves nout at the end of the measured span, where the transistors' nout runs to a
+rail, so the model understates the charge that the next phase A shares onto Cn by about the ratio of that swing
+to 100 mV. With 10 mV injected the output is clipped at the start of nulling, which lowers the
 model's first cycle by the clipped share of its error and leaves the residual after 50 cycles as it was.

@@ -111,7 +111,7 @@ Verification
 The logic bench (scripts/logic.tcl) runs the testbench tb/az_sequencer_tb.sv in Icarus around the amplifier's
 real-number model with the typical parameter file, once on the RTL and once on the routed gates (6_final.v with
 the kit's functional cell models and unit delays). The sequencer's clip comes from the model's clip, and the
-model's arm from the sequencer. Twelve runs share the clock, each with 10 mV injected unless the table says
+model's arm from the sequencer. Fourteen runs share the clock, each with 10 mV injected unless the table says
 otherwise, so that the output is clipped at power-up until the first phases B have nulled the offset.
 
 ================  =================================================================================================
@@ -133,7 +133,19 @@ reset_frozen      rst_n asserted in the third frozen period: arm falls with it, 
 small_offset      1 mV injected, so the output is never clipped: arm rises at the sixth edge
 preset_clip       1 mV injected and -30 mV on the third and fourth edges, inside preset: arm rises at the eighth
 interrupted       two overdrives of 40 periods two periods apart: no timeout, 80 phases B frozen
+wound_step        a step from 0 to 8.4 mV 3 us into a phase B, with 3 mV wound onto Cm: that phase B frozen, the
+                  next eight unwinding, no timeout, and the offset within 10 uV of its level before the step in
+                  the 12th period after it
+wound_step_low    a step to -8.73 mV with -3 mV wound onto Cm: the same checks, with seven phases B unwinding
 ================  =================================================================================================
+
+The two wound runs place the settled output 3.3 mV below release_high and 3.7 mV above release_low of the
+typical parameter file (1.742 and 0.029 V). The model does not settle the channel after a step, so the
+testbench adds to the model's Cm, at the step, the wind that the transistors put on it while out approaches the
+rail, 3 mV or 0.59 mV input-referred (2 to 4 mV in the transistors). This takes out past the trip level and
+the freeze sets inside the phase B. The null amplifier then pulls out off the rail, so the next phases B unwind
+Cm until clip falls and a phase A releases the freeze (Real-number model of the nulling, Equations). Without
+the unwinding the freeze would hold Cm wound until the timeout.
 
 Each run checks, in the middle of every phase, preset, en, ready and arm against the timing above, where arm
 is checked against the sequence of the model's clip at each rising edge. It checks that no output moves except
@@ -141,9 +153,9 @@ within 50 ns after a rising edge or at reset, that every output is at its reset 
 between edges, that en first rises at the edge after preset falls, that ready rises exactly at the 50th
 completed cycle, and that the model's offset is below 100 uV at that edge after starting above half the injected
 offset. At each rise of arm it checks the two clip-low samples behind it, and at each fall without a reset the
-64 clip-high ones. At the end of the run it compares the count of rises of arm, of timeouts and of the phases B
-that the model froze with en high against the run's own figures. Every failed check prints a line that starts
-with FAIL, and the bench prints ``failures = N``, the count of failed checks.
+64 clip-high ones. At the end of the run it compares the count of rises of arm, of timeouts, of the phases B
+that the model froze with en high and of those that it unwound against the run's own figures. Every failed
+check prints a line that starts with FAIL, and the bench prints ``failures = N``, the count of failed checks.
 
 The reset test tb/az_sequencer_reset_tb.sv holds rst_n low with the clock stopped and hold and clip unknown,
 starts the clock, releases reset, and later resets again between edges. It samples the four outputs in every
@@ -153,9 +165,10 @@ sample. It runs on the RTL and on the routed gates.
 Two planted faults must be caught by the logic bench. tests/faults/en_falling_edge.patch registers en on the
 falling edge. tests/faults/arm_at_reset.patch raises arm at the first edge after the reset synchroniser releases
 the sequencer, without the clip-low samples, and the fault's build step reruns the flow so that the routed gates
-carry it too. With the 10 mV offset clipping the output at power-up, the model's phase-B loop then stays frozen
-and the offset is never nulled. It gives 3074 failed checks on the RTL alone and 6148 with the gates rebuilt
-(scripts/logic.tcl on a patched copy, before and after make logic).
+carry it too. With the 10 mV offset clipping the output at power-up, the model then freezes the first phase B
+and unwinds the clip in the phases B after it. The offset is still nulled, and the fault is caught by the
+checks of arm and by the counts of frozen and unwinding phases B. It gives 370 failed checks on the RTL alone
+and 740 with the gates rebuilt (scripts/logic.tcl on a patched copy, before and after make logic).
 
 The flow bench (scripts/timing.tcl) loads one corner at a time in OpenROAD with the routed database, its SPEF and
 its constraints, and prints the worst setup and hold slack at the slow and fast corners, and the violations left

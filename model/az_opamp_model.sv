@@ -17,7 +17,7 @@ module az_opamp_model (
     localparam real GAIN_STEP = 25e-3;
     localparam real CHANNEL_GAIN = 100.0;
 
-    typedef enum logic [1:0] {HOLD, PHASE_A, PHASE_B} phase_t;
+    typedef enum logic [1:0] {HOLD, PHASE_A, PHASE_B, FROZEN} phase_t;
 
     // parameters, from the file named by +model_parameters
     real alpha_m, alpha_n;
@@ -34,11 +34,12 @@ module az_opamp_model (
     phase_t phase;
     real first_half;
 
-    // output of the channel, its clip and the freeze of phase B
+    // output of the channel, its clip, the freeze of phase B and its unwinding
     real out;
     logic clip_high = 1'b0;
     logic clip_low = 1'b0;
     logic frozen;
+    logic unwind_master, unwind;
     bit loaded = 1'b0;
 
     // parameter file
@@ -314,9 +315,21 @@ module az_opamp_model (
     task automatic update_freeze();
         if (arm === 1'b1 && clip) begin
             frozen = 1'b1;
-            if (phase == PHASE_B) phase = HOLD;
+            if (phase == PHASE_B && !unwind) phase = FROZEN;
         end else if (phase == PHASE_A)
             frozen = 1'b0;
+        if (!frozen) begin
+            unwind_master = 1'b0;
+            unwind = 1'b0;
+        end
+    endtask
+
+    // At the end of a frozen phase B the null amplifier, still on the inputs, points the way that phase B
+    // would move Cm. If that takes out off the rail that clip reports, the next phases B run with S3 closed.
+    task automatic sample_unwind();
+        logic null_up;
+        null_up = phase_b_target() > seen_hold(vcm);
+        unwind_master = clip_high ^ null_up;
     endtask
 
     task automatic update_clip();
@@ -334,13 +347,15 @@ module az_opamp_model (
 
     task automatic start_phase(phase_t next);
         phase = next;
-        if (phase == PHASE_B && frozen)
-            phase = HOLD;
+        if (phase == PHASE_B && frozen && !unwind)
+            phase = FROZEN;
         if (phase == PHASE_A)
             vcn += share_n * (nout - vcn);
         else if (phase == PHASE_B)
             vcm += share_m * (nout - vcm);
         update_freeze();
+        if (phase == PHASE_A && frozen)
+            unwind = unwind_master;
     endtask
 
     task automatic finish_phase(output real mean);
@@ -359,6 +374,12 @@ module az_opamp_model (
                 mean = main_error(mean_hold);
                 nout = vcm;
                 vcm += injection_m;
+            end
+            // S1 stays closed, so nout follows the error that the null amplifier senses with S3 open
+            FROZEN: begin
+                mean = channel_error(vcm);
+                sample_unwind();
+                nout = null_output(null_error(vcn) - channel_error(vcm));
             end
             default: begin
                 mean = channel_error(vcm);
@@ -380,6 +401,8 @@ module az_opamp_model (
         phase = HOLD;
         first_half = 0.0;
         frozen = 1'b0;
+        unwind_master = 1'b0;
+        unwind = 1'b0;
         loaded = 1'b1;
         tie_holds();
         offset = channel_error(vcm);

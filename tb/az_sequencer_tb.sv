@@ -22,6 +22,10 @@ module sequencer_run #(
     parameter real OVERDRIVE_UNTIL = -1.0,
     parameter real OVERDRIVE_GAP = 0.0,
     parameter int FROZEN_PHASES = 0,
+    parameter int UNWOUND_PHASES = 0,
+    parameter real STEP = 0.0,
+    parameter real STEP_AT = -1.0,
+    parameter real WIND = 0.0,
     parameter int ARM_RISES = 1,
     parameter int TIMEOUTS = 0,
     parameter bit HOLD_KEPT = 1'b0,
@@ -74,6 +78,7 @@ module sequencer_run #(
     integer arm_rises = 0;
     integer timeouts = 0;
     integer frozen_phases = 0;
+    integer unwound_phases = 0;
     integer hold_at [0:1023];
     logic clip_at [0:1023];
     logic period_en = 1'b0;
@@ -146,12 +151,25 @@ module sequencer_run #(
         end
     end
 
+    // A step of the bridge signal that stays. The model does not settle the channel after a step, so the wind
+    // that the null amplifier puts on Cm while out slews is added to the model's hold at the step.
+    initial begin
+        if (STEP_AT >= 0.0) begin
+            #(STEP_AT);
+            offset_start = offset;
+            model.vcm = model.vcm + WIND;
+            signal = STEP;
+        end
+    end
+
     initial begin
         if (RECOVERED_BY > 0.0) begin
             #(RECOVERED_BY);
+            $display("%0s: model offset %0.3f uV at %0.3f us, %0.3f uV before the overdrive or step", NAME,
+                     offset * 1e6, $realtime / 1000.0, offset_start * 1e6);
             if (!((offset - offset_start < 0.0 ? offset_start - offset : offset - offset_start) < RECOVERY_LIMIT))
-                fail($sformatf("model offset %0.3f uV after the overdrive, %0.3f uV before it", offset * 1e6,
-                               offset_start * 1e6));
+                fail($sformatf("model offset %0.3f uV after the overdrive or step, %0.3f uV before it",
+                               offset * 1e6, offset_start * 1e6));
         end
     end
 
@@ -261,8 +279,12 @@ module sequencer_run #(
                 && (en !== sample_en || preset !== sample_preset || ready !== sample_ready || arm !== sample_arm))
                 fail("an output moved inside the clock period");
             period_en = en === 1'b1 && sample_en === 1'b1;
-            if (en === 1'b1 && model.frozen === 1'b1)
-                frozen_phases = frozen_phases + 1;
+            if (en === 1'b1 && model.frozen === 1'b1) begin
+                if (model.unwind === 1'b1)
+                    unwound_phases = unwound_phases + 1;
+                else
+                    frozen_phases = frozen_phases + 1;
+            end
         end
     end
 
@@ -362,8 +384,11 @@ module sequencer_run #(
                 fail($sformatf("arm timed out %0d times, expected %0d", timeouts, TIMEOUTS));
             if (frozen_phases != FROZEN_PHASES)
                 fail($sformatf("%0d phases B frozen in the model, expected %0d", frozen_phases, FROZEN_PHASES));
-            $display("%0s: %0d arm rises, %0d timeouts, %0d phases B frozen", NAME, arm_rises, timeouts,
-                     frozen_phases);
+            if (unwound_phases != UNWOUND_PHASES)
+                fail($sformatf("%0d phases B unwinding in the model, expected %0d", unwound_phases,
+                               UNWOUND_PHASES));
+            $display("%0s: %0d arm rises, %0d timeouts, %0d phases B frozen, %0d unwinding", NAME, arm_rises,
+                     timeouts, frozen_phases, unwound_phases);
             done = 1'b1;
         end
     end
@@ -374,7 +399,7 @@ module az_sequencer_tb;
 
     localparam int EDGES = 76;
     localparam int LONG_EDGES = 152;
-    localparam int RUNS = 12;
+    localparam int RUNS = 14;
 
     logic clk = 1'b0;
     integer failures = 0;
@@ -474,6 +499,21 @@ module az_sequencer_tb;
         .OVERDRIVE_FROM(1194300.0), .OVERDRIVE_UNTIL(2834300.0), .OVERDRIVE_GAP(40000.0),
         .FROZEN_PHASES(80), .RECOVERED_BY(2871000.0)
     ) interrupted (.clk(clk), .failures(counts[11]), .done(done[11]));
+
+    // a step to just inside the upper trip level 3 us into a phase B, which the wind over its settling pushes
+    // past the trip level
+    sequencer_run #(
+        .NAME("wound_step"), .END_EDGE(LONG_EDGES),
+        .STEP(8.4e-3), .STEP_AT(1203000.0), .WIND(3e-3),
+        .FROZEN_PHASES(1), .UNWOUND_PHASES(8), .RECOVERED_BY(1451000.0)
+    ) wound_step (.clk(clk), .failures(counts[12]), .done(done[12]));
+
+    // the same at the lower rail
+    sequencer_run #(
+        .NAME("wound_step_low"), .END_EDGE(LONG_EDGES),
+        .STEP(-8.73e-3), .STEP_AT(1203000.0), .WIND(-3e-3),
+        .FROZEN_PHASES(1), .UNWOUND_PHASES(7), .RECOVERED_BY(1451000.0)
+    ) wound_step_low (.clk(clk), .failures(counts[13]), .done(done[13]));
 
     initial begin
         repeat (LONG_EDGES + 1) @(posedge clk);

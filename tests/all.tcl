@@ -235,18 +235,22 @@ check model_sloped_residual {residual_uv model_sloped.txt 10e-3} [closed_uv [exp
 set clip_program [file join $model_build clip.vvp]
 exec iverilog -g2012 -o $clip_program [file join $root model az_opamp_model.sv] [file join $here model_clip_tb.sv]
 
-proc run_clip {steps injection cycles} {
+proc run_clip {steps injection cycles {parameters model_clip.txt}} {
     global clip_program model_build cases
     set trajectory [file join $model_build clip_trajectory.txt]
     file delete -force $trajectory
-    exec vvp -n $clip_program +model_parameters=[file join $cases model_clip.txt] +injection=$injection \
+    exec vvp -n $clip_program +model_parameters=[file join $cases $parameters] +injection=$injection \
         +cycles=$cycles +trajectory=$trajectory +steps=[file join $cases $steps]
-    set run [dict create transitions {}]
+    set run [dict create transitions {} freeze {} unwinding {}]
     foreach line [split [files::read_text $trajectory] \n] {
-        if {[regexp {^cycle (\d+) (\S+) (\S+) ([01])$} $line -> k offset hold frozen]} {
-            dict set run cycle $k [list $offset $hold $frozen]
+        if {[regexp {^cycle (\d+) (\S+) (\S+) (\S+) ([01]) ([01])$} $line -> k offset hold null_hold frozen unwind]} {
+            dict set run cycle $k [list $offset $hold $null_hold $frozen $unwind]
         } elseif {[regexp {^clip ([01]) at (\S+)$} $line -> level at]} {
             dict lappend run transitions $level [format %.4g $at]
+        } elseif {[regexp {^frozen ([01]) at (\S+)$} $line -> level at]} {
+            dict lappend run freeze $level [format %.4g $at]
+        } elseif {[regexp {^unwind ([01]) at (\S+)$} $line -> level at]} {
+            dict lappend run unwinding $level [format %.4g $at]
         }
     }
     if {[dict size [dict get $run cycle]] != $cycles} {
@@ -256,7 +260,7 @@ proc run_clip {steps injection cycles} {
 }
 
 proc cycle_of {run k field} {
-    return [lindex [dict get $run cycle $k] [lsearch {offset hold frozen} $field]]
+    return [lindex [dict get $run cycle $k] [lsearch {offset hold null_hold frozen unwind} $field]]
 }
 
 set rate [expr {log(2.0)}]
@@ -288,6 +292,8 @@ check model_freeze_hold {
 check model_freeze_phases {lmap k {9 10 11 12 13} {cycle_of $run $k frozen}} {0 1 1 1 0}
 check model_freeze_error {closed_uv [cycle_of $run 11 offset]} [closed_uv -12e-3]
 check model_freeze_released {expr {[cycle_of $run 13 hold] != [cycle_of $run 12 hold]}} 1
+check model_freeze_no_unwind {list [lmap k {9 10 11 12 13} {cycle_of $run $k unwind}] [dict get $run unwinding]} \
+    {{0 0 0 0 0} {}}
 set run [run_clip clip_disarm.txt 2e-3 12]
 check model_freeze_disarmed {lmap k {10 11 12} {cycle_of $run $k frozen}} {1 1 0}
 check model_freeze_disarmed_wind {
@@ -298,6 +304,79 @@ check model_freeze_mid_phase {
     list [expr {[cycle_of $run 10 hold] == [cycle_of $run 9 hold]}] [cycle_of $run 10 frozen] \
         [cycle_of $run 11 frozen]
 } {1 1 0}
+
+# the same overdrive at the lower rail, where the null amplifier pulls out further down: no unwinding either
+set run [run_clip clip_freeze_low.txt 2e-3 13]
+check model_freeze_low_hold {
+    lmap k {10 11 12} {expr {[cycle_of $run $k hold] == [cycle_of $run 9 hold]}}
+} {1 1 1}
+check model_freeze_low_phases {
+    lmap k {9 10 11 12 13} {list [cycle_of $run $k frozen] [cycle_of $run $k unwind]}
+} {{0 0} {1 0} {1 0} {1 0} {0 0}}
+check model_freeze_low_error {closed_uv [cycle_of $run 11 offset]} [closed_uv 12e-3]
+
+# A hold wound with arm low keeps out clipped after the signal is back at zero. arm rises at 315 us, in the
+# phase A of cycle 11, so the phase B of cycle 11 is frozen and its end finds the null amplifier pulling out off
+# the rail. The phase B of cycle 12 then unwinds the hold as model_clip_unwind does, clip falls at its end, and
+# the phase A of cycle 13 releases the freeze.
+proc unwound_uv {run rail} {
+    global rate settled
+    set reach [expr {([cycle_of $run 10 hold] - $rail) / ($rate * ($rail - $settled))}]
+    return [closed_uv [expr {$settled + 0.5 ** (1 - $reach) * ($rail - $settled)}]]
+}
+set run [run_clip clip_unwind.txt 2e-3 13]
+check model_unwind_phases {
+    lmap k {10 11 12 13} {list [cycle_of $run $k frozen] [cycle_of $run $k unwind]}
+} {{0 0} {1 0} {1 1} {0 0}}
+check model_unwind_frozen_hold {expr {[cycle_of $run 11 hold] == [cycle_of $run 10 hold]}} 1
+check model_unwind_hold {closed_uv [cycle_of $run 12 hold]} [unwound_uv $run 30e-3]
+check model_unwind_transitions {
+    lmap name {transitions freeze unwinding} {dict get $run $name}
+} {{1 295 0 350.1} {1 315 0 350.1} {1 330.1 0 350.1}}
+
+# the same at the lower rail, where the hold is wound below -50 mV
+set run [run_clip clip_unwind_low.txt 2e-3 13]
+check model_unwind_low_phases {
+    lmap k {10 11 12 13} {list [cycle_of $run $k frozen] [cycle_of $run $k unwind]}
+} {{0 0} {1 0} {1 1} {0 0}}
+check model_unwind_low_frozen_hold {expr {[cycle_of $run 11 hold] == [cycle_of $run 10 hold]}} 1
+check model_unwind_low_hold {closed_uv [cycle_of $run 12 hold]} [unwound_uv $run -50e-3]
+check model_unwind_low_transitions {
+    lmap name {transitions freeze unwinding} {dict get $run $name}
+} {{1 295 0 350.1} {1 315 0 350.1} {1 330.1 0 350.1}}
+
+# arm rising at 323 us freezes the phase B of cycle 11 in progress, and its end is sampled all the same
+set run [run_clip clip_unwind_mid_phase.txt 2e-3 13]
+check model_unwind_mid_phase {
+    list [expr {[cycle_of $run 11 hold] == [cycle_of $run 10 hold]}] \
+        [lmap k {11 12 13} {list [cycle_of $run $k frozen] [cycle_of $run $k unwind]}] \
+        [closed_uv [cycle_of $run 12 hold]] [dict get $run freeze] [dict get $run unwinding]
+} [list 1 {{1 0} {1 1} {0 0}} [unwound_uv $run 30e-3] {1 323 0 350.1} {1 330.1 0 350.1}]
+
+# Wound over two phases B, the hold stays clipped through the first unwinding phase B, which ramps it by
+# ln(1/d_B) (V* - V_high), and unwind stays set for the next one.
+set run [run_clip clip_unwind_long.txt 2e-3 15]
+check model_unwind_long_phases {
+    lmap k {12 13 14 15} {list [cycle_of $run $k frozen] [cycle_of $run $k unwind]}
+} {{1 0} {1 1} {1 1} {0 0}}
+check model_unwind_long_ramp {
+    closed_uv [expr {[cycle_of $run 13 hold] - [cycle_of $run 12 hold]}]
+} [closed_uv [expr {$rate * ($settled - 30e-3)}]]
+check model_unwind_long_transitions {
+    lmap name {transitions unwinding} {dict get $run $name}
+} {{1 295 0 390.1} {1 350.1 0 390.1}}
+
+# A frozen phase B leaves nout where the null amplifier drives it with the clipped error, at the end of the
+# measured span on the side of its pull, and the next phase A shares 1% of it onto Cn, which then settles by
+# d_A = 0.5 towards zero: V_cn = 0.5 V_cn,9 + 0.01 (+-100 mV - 0.5 V_cn,9) in the line of cycle 10
+proc shared_uv {run nout} {
+    set settling [expr {0.5 * [cycle_of $run 9 null_hold]}]
+    return [closed_uv [expr {$settling + 0.01 * ($nout - $settling)}]]
+}
+set run [run_clip clip_freeze.txt 2e-3 11 model_clip_shared.txt]
+check model_frozen_nout_high {closed_uv [cycle_of $run 10 null_hold]} [shared_uv $run 0.1]
+set run [run_clip clip_freeze_low.txt 2e-3 11 model_clip_shared.txt]
+check model_frozen_nout_low {closed_uv [cycle_of $run 10 null_hold]} [shared_uv $run -0.1]
 
 # 10 mV injected clips out from time zero until the first phase B has brought Cm below 5 x (8 mV - 10 mV)
 check model_clip_start {dict get [run_clip clip_none.txt 10e-3 2] transitions} {0 130.1}

@@ -48,6 +48,14 @@ module model_clip_tb;
         if ($realtime > 0.0)
             $fdisplay(file, "clip %0d at %.4f", clip, $realtime / 1000.0);
 
+    always @(amplifier.frozen)
+        if ($realtime > 0.0)
+            $fdisplay(file, "frozen %0d at %.4f", amplifier.frozen, $realtime / 1000.0);
+
+    always @(amplifier.unwind)
+        if ($realtime > 0.0)
+            $fdisplay(file, "unwind %0d at %.4f", amplifier.unwind, $realtime / 1000.0);
+
     initial begin
         if (!$value$plusargs("injection=%f", injection))
             $fatal(1, "model_clip_tb: no +injection=VOLTS");
@@ -62,14 +70,17 @@ module model_clip_tb;
         #90.002us preset = 0;
         #20us en = 1;
 
-        // each cycle's error and hold as the model closes it, 100 ns after the rising edge, and whether the
-        // middle of its phase B was frozen
+        // each cycle's error and holds as the model closes it, 100 ns after the rising edge, and whether the
+        // middle of its phase B was frozen and unwinding
         for (int k = 1; k <= cycles; k++) begin
-            logic frozen;
+            logic frozen, unwind;
             @(negedge clk);
-            #5us frozen = amplifier.frozen;
+            #5us;
+            frozen = amplifier.frozen;
+            unwind = amplifier.unwind;
             @(posedge clk);
-            #200ns $fdisplay(file, "cycle %0d %.9e %.9e %0d", k, offset, amplifier.vcm, frozen);
+            #200ns $fdisplay(file, "cycle %0d %.9e %.9e %.9e %0d %0d", k, offset, amplifier.vcm, amplifier.vcn,
+                             frozen, unwind);
         end
         $fclose(file);
         $finish;
