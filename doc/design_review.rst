@@ -333,3 +333,58 @@ timeout (rows Z1 to Z4).
      - medium
      - Both levels of each comparator lie outside the swing at every corner.
      - rows of the swing bench; rows full_scale_freeze and full_scale_freeze_low.
+
+The clip detector of the plan compared out with a level near each rail. Measured on the channel, the 1% swing
+ends 13 to 50 mV short of the clipped output and that window moves by more than its width over the corners, so
+az_clip senses the output stage's drive o1 instead (design notes, Clip detector on o1). The changed plan was
+read by one reviewer with only the specification and the plan, working the overload rows at the corners and
+crossings, mismatch of the sensing devices, a full-scale signal after an overdrive, large steps, start-up with a
+large offset, holds, the latch against the phase edges, the load on o1 and the supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A bridge step from zero to full scale early in a phase B: the null loop integrates the settling error and
+       winds Cm by about 1 mV input-referred, which carries out past the trip level; the freeze then holds the
+       wound Cm, out stays beyond the release level and the loop stays frozen until the 64-period timeout. A
+       copy of the overload bench with a 0 to 7 mV step 3 us into a phase B stayed frozen for all ten periods
+       run at ss_cold, with Cm wound by 6.7 mV.
+     - high
+     - In a frozen phase B, S1 keeps the null input on inp while S3 stays open, and the direction in which nout
+       then runs is sampled at the end of the phase. When the null amplifier would pull out off the clipped rail,
+       the next phase B runs with S3 closed and unwinds the hold; a real overdrive keeps the freeze.
+     - the overload benches step the bridge from zero to full scale 3 us into a phase B before the overdrive,
+       and rows full_scale_freeze and full_scale_freeze_low count the frozen phases from two periods after that
+       step; the unwinding rows of the clock bench in make blocks; the runs wound_step and wound_step_low of the
+       sequencer's bench (row logic_bench).
+   * - C2
+     - The approach of out to the rail takes 450 to 700 ns before clip rises, and the null amplifier winds Cm by
+       2 to 4 mV meanwhile; at the lower rail at ff_hot that kept out beyond the release level after the
+       overdrive, and one phase B of the full-scale signal was frozen (overload_low, schematic with the core
+       extracted, before the fix of C1).
+     - high
+     - The unwinding of C1 clears such a lock within a phase B.
+     - row full_scale_freeze_low at every corner; cm_shift_mv of the overload benches, which is the wind before
+       the freeze.
+   * - C3
+     - At ff, 1.7 V and 85 C the lower rail clips at 18 mV against a trip level near 19 mV at ff_hot, so the
+       lower comparator may not trip at that crossing.
+     - medium
+     - The levels are measured at the crossings.
+     - swing and the overload benches in make crossings, recorded in the design notes.
+   * - C4
+     - A W=1, L=2 copy of the 250 uA source carries 0.63 uA by geometry, so the upper trip near 5% of the
+       source current rests on the sensing finger's drain-induced lowering of threshold; and o1 carries about
+       10 um2 of gate, 60 to 85 fF, not a few fF.
+     - low
+     - The levels are held by rows at the corners rather than by geometry, and the load on o1 is counted in the
+       follower.
+     - rows clip_swing_high, clip_swing_low, clip_clipped_high and clip_clipped_low of the swing bench at every
+       corner; the follower rows.
