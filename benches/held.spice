@@ -17,7 +17,9 @@ rhold_main_dummy xamp.xcore.cmr xamp.vhold 1g
 rhold_null xamp.cn xamp.vhold 1g
 rhold_null_dummy xamp.cnr xamp.vhold 1g
 
-* with the clock stopped the enable and freeze latches keep whatever state an operating point gives them, so the
-* bench sets both
+* with the clock stopped the enable, freeze and unwinding latches keep whatever state an operating point gives
+* them, so the bench sets them all
 vlatch xamp.xclock.hold 0 0
 vfreeze xamp.xclock.freeze 0 0
+vmaster xamp.xclock.master_in 0 0
+vslave xamp.xclock.slave_in 0 0

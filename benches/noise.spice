@@ -23,15 +23,18 @@ cload_b out_b vref 10p
 ireference_b ibias_b 0 10u
 rsource_b ibias_b 0 20meg
 iprobe_b 0 xamp_b.xcore.cm dc 0 ac 1
-* an operating point leaves the clock generator's enable and freeze latches in either state, so the bench sets both
+* an operating point leaves the clock generator's enable, freeze and unwinding latches in either state, so the
+* bench sets them all
 vlatch_b xamp_b.xclock.hold 0 {vdd}
 vfreeze_b xamp_b.xclock.freeze 0 0
+vmaster_b xamp_b.xclock.master_in 0 0
+vslave_b xamp_b.xclock.slave_in 0 0
 
 * null amplifier held in phase A, with a source between the inverting input and S1
 xbias_a vdd vss ibias_a vbp_a vbpc_a vbn_a vbnc_a vhold_a az_bias
 ireference_a ibias_a 0 10u
 rsource_a ibias_a 0 20meg
-xclock_a vdd vss vdd vdd 0 0 p1_a p1b_a p2_a p2b_a az_clockgen
+xclock_a vdd vss vdd vdd 0 0 0 0 p1_a p1b_a p2_a p2b_a p2m_a sense_a az_clockgen
 vlatch_a xclock_a.hold 0 {vdd}
 xswitches_a vdd vss vref vref vhold_a nout_a nip_a cn_a cnr_a p1_a p1b_a p2_a p2b_a 0 az_switches
 vnull inn_a vref dc 0 ac 1

@@ -7,7 +7,7 @@ rsource ibias 0 20meg
 xbias vdd vss ibias vbp vbpc vbn vbnc vhold az_bias
 
 * held in phase A, both null inputs at vref through S1
-xclock vdd vss vdd vdd 0 0 p1 p1b p2 p2b az_clockgen
+xclock vdd vss vdd vdd 0 0 0 0 p1 p1b p2 p2b p2m sense az_clockgen
 * an operating point leaves the clock generator's enable latch in either state, so the bench sets it
 vlatch xclock.hold 0 {vdd}
 xswitches vdd vss vref vref vhold nout nip cn cnr p1 p1b p2 p2b 0 az_switches

@@ -317,6 +317,95 @@ Freeze latch in the clock generator
    At ff, 1.7 V and 85 C with res and cap low the swing ends at 1.614 V, clip rises at 1.654 V and falls at
    1.652 V, and the clipped output reaches 1.660 V (swing, crossing ff_low_supply_hot, core extracted).
 
+A freeze that locks
+   Whatever Cm took before the freeze acted pushed out towards the rail once the signal returned, and a signal
+   near the edge of the 1% swing then kept out beyond the release level, clip high and the freeze set until the
+   sequencer's timeout. A step of the bridge from 0 to the full-scale 7 mV, landing 3 us into a phase B and held
+   for ten periods, froze all ten phases B at ss_cold with V(cm) - V(cmr) wound by 6.68 mV (a copy of the
+   overload bench with that step, core extracted, before the change). After the -30 mV overdrive at ff_hot one
+   phase B at full scale was still frozen (overload_low, core extracted, before the change).
+
+   The null amplifier now tells the clock generator which way the main loop's error points. In a frozen phase B
+   S1 still takes nip to inp, while S3 and S3' stay open, so the unloaded nout runs to the null amplifier's high
+   or low level within about half a microsecond. az_clip reads it as null_up, and az_clockgen samples clip_high
+   XOR null_up at the end of each frozen phase B. When the null amplifier pulls out away from the rail that clip
+   reports, the wound hold is what keeps out clipped, and the next phase B runs with S3 closed. Otherwise the
+   overdrive is real and the next phase B stays frozen. The new ports are:
+
+   ========= =========== ==============================================================================
+   Port      Cell        Function
+   ========= =========== ==============================================================================
+   nout      az_clip     input, the null amplifier's output, read only while sense is high
+   sense     az_clip     input, high in a frozen phase B with S3 open
+   clip_high az_clip     output, the upper comparator alone, buffered as clip is
+   null_up   az_clip     output, high while nout lies above the hold span, low while sense is low
+   clip_high az_clockgen input of the unwinding latches
+   null_up   az_clockgen input of the unwinding latches
+   p2        az_clockgen output, phase B with en for S1 and its dummies, never frozen
+   p2m       az_clockgen output, phase B with en for S3 and S3', held low by the freeze unless unwind is set
+   sense     az_clockgen output, the gate of the master latch, to az_clip
+   ========= =========== ==============================================================================
+
+   A master latch (transmission gates, with a NAND on freeze in its loop) is transparent while sense is high and
+   takes clip_high XOR null_up from a pair of transmission gates. A slave latch of the same kind copies it during
+   phase A, and its output unwind lets p2m run through the next whole phase B. freeze clears both latches while it
+   is low, so an unwinding lasts until the phase A that releases the freeze, and p2m, which rises only with a
+   phase B, falls inside one only when the freeze sets there. p2m has its own NAND3, pass gate and output
+   inverter, as p2 has, and p2's NAND3 keeps its third input tied on so that both switch together. The new
+   pfets are L=0.3, because a pfet of L=0.15 leaks 44.8 nA per um at ff_hot against 0.002 nA at L=0.3 (a scratch
+   deck of one off device each), and the clock bench's static current at ff_hot stays at 735 nA against 1000 nA.
+
+   The detector of az_clip is two stages fed from vbp and enabled by sense. M27 (W=0.42, L=2, gate on nout) sinks
+   against a W=2, L=2 vbp copy of about 2 uA, and M31 (W=0.42, L=1) against a W=1 copy, followed by two inverters.
+   While sense is low the load switches are open and M28 and M32 hold both inner nodes at vss, so M27 has drain and
+   source at vss, draws nothing, and no node of the detector moves whatever nout does. Its gate adds at most about
+   7 fF to nout (0.84 um2 of thin oxide), and the offset with no mismatch sample at tt moved from +0.077 to +0.099
+   uV (offset, core extracted). In the clip bench the null amplifier drives nout through az_switches, with Cn
+   nulled in phase A, and 1 mV or -1 mV on its input in each frozen phase B (clip, schematic):
+
+   ============================================== ========= ========= =========
+   Figure                                         tt        ss_cold   ff_hot
+   ============================================== ========= ========= =========
+   nout at the null amplifier's high level        1.124 V   1.215 V   1.046 V
+   nout at its low level                          0.071 V   0.055 V   0.087 V
+   vhold                                          0.457 V   0.379 V   0.518 V
+   nout as null_up rises, as it falls             0.815,    0.862,    0.767,
+                                                  0.776 V   0.821 V   0.731 V
+   lower level above vhold + 100 mV               219 mV    342 mV    113 mV
+   high level above the upper level               309 mV    353 mV    279 mV
+   p2 rising to null_up rising, 1 mV              0.45 us   0.53 us   0.38 us
+   az_clip current in a frozen phase B            2.44 uA   2.29 uA   2.79 uA
+   ============================================== ========= ========= =========
+
+   The two levels differ because nout slews through them at about 1 V/us. clip_high rises and falls at the same
+   levels of out as clip at the upper rail (clip, schematic). In the clock bench the freeze acts on p2m within 0.81
+   to 1.36 ns of clip (0.79 to 1.25 ns on p2 before), the dead time is 79.5 to 121.4 ns, and every row of the four
+   unwinding cases is met at the three corners (clock, schematic).
+
+   With the change, the full-scale step of the copy freezes one phase B at ss_cold and V(cm) - V(cmr) moves by
+   0.006 mV over the ten periods, and it freezes none at ff_hot. The error is within 10 uV of its earlier mean 7
+   and 6 periods after the step back (6 before the change at ss_cold, where the step back met a frozen loop).
+   After the five periods of 30 mV the channel recovers in 8 and 3 periods at ss_cold and ff_hot, after -30 mV
+   in 7 and 6, with six frozen phases B over each overdrive and none at full scale (overload and overload_low
+   with no mismatch sample, core extracted, frozen phases counted on p2m in copies of both benches).
+
+Frozen phases in the overload benches
+   The overload benches count frozen phases B on p2 of az_opamp, which the freeze no longer touches, so
+   frozen_full_scale and frozen_overdrive read 0 whatever happens. The counts above come from copies of the
+   benches that read p2m, with the same recovery and wind as the benches themselves.
+
+Rise of p2m inside a phase
+   The clock bench flags a rise of p2m while p2 has been high for a while, from copies of p2 and p2m through RC
+   lags. With a 10 ns lag on p2m it read 0.14 V, under its 0.17 V line, on a netlist whose slave latch was
+   transparent in phase B, where p2m fell for a few nanoseconds when the freeze set and rose again. With a 1 ns
+   lag the same netlist reads 0.67 V and the design 0.0095 to 0.0097 V (clock, schematic, the first at tt on the
+   patched netlist).
+
+Operating point of the unwinding latches
+   The detector's enable read 1.81 V at 5.0 us in the first clock bench at tt, because the operating point left
+   the freeze latch set until the first phase A released it. The window of sense_idle starts at 6 us. The held
+   benches force the storage nodes of both new latches low, as they force the enable and freeze latches.
+
 Systematic offset
 -----------------
 
