@@ -1,7 +1,7 @@
 * figures of an overload run of the channel; the including deck runs tran and then defines the vectors error
 * (input-referred, V), hold_level (V(cm) - V(cmr)), output, rail (the supply node that out clips towards),
-* phase_b (p2), enable (en) and supply, and the scalars overdrive_start and overdrive_end (times inside a
-* phase), after (clock periods measured after the overdrive), first_fall (a falling clk edge before en rises)
+* phase_b (p2m, the phase of S3), enable (en) and supply, and the scalars overdrive_start and overdrive_end
+* (times inside a phase), after (clock periods measured after the overdrive), first_fall (a falling clk edge before en rises)
 * and full_scale_from (the time from which the full-scale signal counts as held)
 .control
 let period = 20u
@@ -72,7 +72,7 @@ if abs(hold_start) > 10 or abs(hold_end) > 10
 end
 let cm_shift_mv = (hold_end - hold_start)*1e3
 
-* Every phase-B slot with en high, clk low from a falling edge to the next rising one, is frozen when p2 is
+* Every phase-B slot with en high, clk low from a falling edge to the next rising one, is frozen when p2m is
 * low anywhere in it past the dead time. The full-scale slots start at full_scale_from or later and lie wholly
 * before the overdrive, or start two periods after it; the overdrive's slots are those that it overlaps.
 let frozen_full_scale = 0
@@ -93,7 +93,7 @@ while slot + 0.5*period <= run_end
     let lowest = -1
     meas tran lowest min phase_b from=$&from to=$&to
     if lowest < -0.5
-      echo "overload_figures: no p2 level in the slot at $&slot"
+      echo "overload_figures: no p2m level in the slot at $&slot"
       quit 1
     end
     let frozen = 0

@@ -17,13 +17,13 @@ let step_start = overdrive_start + 1n
 let full_scale_start = step_time + 1n
 alter @vbridge[pwl] = [ 0 0 $&step_time 0 $&full_scale_start $full_scale $&overdrive_start $full_scale $&step_start $overdrive $&overdrive_end $overdrive $&step_end $full_scale ]
 
-save v(out) v(vref) v(bridge) v(vdd) v(vss) v(en) v(clip) v(arm) v(xamp.xcore.cm) v(xamp.xcore.cmr) v(xamp.p2)
+save v(out) v(vref) v(bridge) v(vdd) v(vss) v(en) v(clip) v(arm) v(xamp.xcore.cm) v(xamp.xcore.cmr) v(xamp.p2m)
 tran 100n $&stop uic
 let error = (v(out) - v(vref))/100 - (v(bridge) - v(vref))
 let hold_level = v(xamp.xcore.cm) - v(xamp.xcore.cmr)
 let output = v(out)
 let rail = v($rail)
-let phase_b = v(xamp.p2)
+let phase_b = v(xamp.p2m)
 let enable = v(en)
 let supply = v(vdd)
 let clip_level = v(clip)

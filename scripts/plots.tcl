@@ -253,12 +253,12 @@ set xrange [500:860]
 set format x ""
 set ylabel "out (V)"
 plot "@FILE" using ($1*1e6):2 with lines lw 2 notitle
-set ylabel "clip, p2 (V)"
+set ylabel "clip, p2m (V)"
 set yrange [-0.2:2.8]
 set ytics 0.6
 set key top right horizontal
 plot "@FILE" using ($3*1e6):4 with lines lw 2 title "clip", \
-     "@FILE" using ($5*1e6):6 with lines lw 1 title "p2"
+     "@FILE" using ($5*1e6):6 with lines lw 1 title "p2m"
 unset key
 set autoscale y
 set ytics autofreq

@@ -1,5 +1,5 @@
-figures of an overload run on known waveforms, with no p2 in the deck
-* expected: a failure, since the deck names no p2
+figures of an overload run on known waveforms, with no p2m in the deck
+* expected: a failure, since the deck names no p2m
 vrail vdd 0 1.8
 vground vss 0 0
 voutput out 0 pwl(0 0.9 43u 0.9 43.001u 1.77 143u 1.77 143.001u 1.4)
