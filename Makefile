@@ -32,9 +32,20 @@ build/logic/az_sequencer.spice: $(LOGIC_SOURCES)
 	tclsh scripts/flow.tcl
 
 # the routed gates for d_cosim in the function bench
-build/logic/az_sequencer_cosim.vvp: build/logic/az_sequencer.spice tb/az_sequencer_cosim.sv
+# The kit's cell models run at a precision of 1 ps, and d_cosim's Icarus shim reports an error whenever
+# ngspice steps back by more than one tick after a time point that it has already passed on; copies of the
+# models at 1 ns precision let it absorb the few tens of ps by which a rejected analog step goes back.
+COSIM_CELLS := build/logic/cosim
+COSIM_MODELS := $(COSIM_CELLS)/primitives.v $(COSIM_CELLS)/sky130_fd_sc_hd.v
+
+$(COSIM_CELLS)/%.v: $(CELL_MODELS)/%.v
+	@mkdir -p $(@D)
+	sed 's#^`timescale 1ns */ *1ps#`timescale 1ns / 1ns#' $< > $@
+	@! grep -q '^`timescale.*ps' $@ || { echo "$@ keeps a timescale finer than 1 ns"; rm -f $@; exit 1; }
+
+build/logic/az_sequencer_cosim.vvp: build/logic/az_sequencer.spice tb/az_sequencer_cosim.sv $(COSIM_MODELS)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s az_sequencer_cosim -o $@ tb/az_sequencer_cosim.sv \
-	  $(SEQUENCER_GATES) $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+	  $(SEQUENCER_GATES) $(COSIM_MODELS)
 
 # the routed sequencer at transistor level from power-up, outside CI
 SEQUENCER_CELLS := build/logic/cells

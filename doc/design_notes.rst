@@ -233,8 +233,9 @@ Overload recovery
    amplifier's own bias (a leaf cell with a clip port on az_opamp and on every deck that instantiates it), a
    clip input of az_sequencer with its testbench, reset test and flow, and the overload bench run through the
    routed sequencer. Its restart showed 30 uV at tt when en rose 35 us after the clip had ended against 4 uV at
-   55 us, so some node recovers from the clip over tens of microseconds, which was not traced. Until it is built
-   the row overload_recovery stays listed in signoff/pending with its best figure.
+   55 us, so some node recovers from the clip over tens of microseconds, which was not traced. Instead of the
+   restart, the phase-B loop is now frozen while the output is clipped (the notes below, from Arming of the
+   freeze on), and the row is tightened to 10 periods.
 
 Arming of the freeze
    az_sequencer's clip input passes a two-stage synchroniser. With both stages reset low, as the hold
@@ -244,7 +245,12 @@ Arming of the freeze
    reset high, and the bench gives no failed check on the RTL and on the routed gates. The planted fault
    arm_at_reset raises arm at the first edge after reset, and the model's phase-B loop then stays frozen with
    the output at the rail, as a freeze latch released only by clip low would (3074 failed checks on the RTL,
-   6148 with the gates rebuilt, scripts/logic.tcl on a patched copy).
+   6148 with the gates rebuilt, scripts/logic.tcl on a patched copy). Since the model unwinds a frozen phase B
+   (A freeze that locks, below), it nulls that clipped start after all, and the fault shows in the order of arm
+   and clip: 370 failed checks on the RTL and 740 with the gates rebuilt (the same run on the present model). In
+   the transistors the 15 mV start at ss_cold still converges to 29.7 uV with the fault, while arm rises 124.6 us
+   before clip first falls (convergence_clipped on a patched copy, core extracted), so the fault aims at the row
+   clipped_start_arm.
 
 Clip detector on o1
    The gain-of-100 channel with its loops held (swing, DC sweep of the bridge, core extracted) keeps its incremental
@@ -390,9 +396,27 @@ A freeze that locks
    with no mismatch sample, core extracted, frozen phases counted on p2m in copies of both benches).
 
 Frozen phases in the overload benches
-   The overload benches count frozen phases B on p2 of az_opamp, which the freeze no longer touches, so
-   frozen_full_scale and frozen_overdrive read 0 whatever happens. The counts above come from copies of the
-   benches that read p2m, with the same recovery and wind as the benches themselves.
+   The overload benches first counted frozen phases B on p2 of az_opamp, which the freeze no longer touches once
+   S1 and S3 have phases of their own, so frozen_full_scale and frozen_overdrive read 0 whatever happened. They
+   now count on p2m, the phase of S3.
+
+Timeline of the overload benches
+   The first overload benches held the full-scale signal from power-up and overdrove the bridge from the sixth
+   nulling period. With the offset row's mismatch samples the channel was still settling there: in the fifth
+   period the error of the 15 samples lay 5 to 29 uV from its final level, and 7 of them read 21 periods, no
+   recovery, because the error before the overload was not yet the level it settled to (overload, five samples
+   a corner, core extracted, the freeze without unwinding). After the overdrive the same samples came within
+   10 uV in 3 or 4 periods. The benches now step the bridge from zero to full scale 3 us into the phase B of the
+   sixth period, which is also the step of C1 in the design review, and overdrive it from the 21st.
+
+Unwind latch flipped by a time step
+   At ss_cold, on mismatch sample 5, the slave of the unwinding latches fell from 1.7 V to 0.05 V in one time step
+   of 1.4 ns at 303.07 us, inside an unwinding phase B, with none of its inputs moving; p2m fell and one phase B
+   at full scale counted as frozen (overload, five samples, core extracted, and a probed copy). At reltol 1e-5 the
+   latch held until the phase A that released the freeze; trtol=1 did not help. The latch nodes had no wire
+   load, only the gates and junctions of minimum devices. Each of the twelve storage and feedback nodes of the
+   freeze, unwinding and enable latches now carries a wire estimate of 3 fF, and the five samples then kept
+   unwind set until their releasing phase A (the probed copy at reltol 1e-4).
 
 Rise of p2m inside a phase
    The clock bench flags a rise of p2m while p2 has been high for a while, from copies of p2 and p2m through RC
@@ -648,6 +672,15 @@ Sequencer in the whole amplifier
    the sequencer and arm out of it through 1 kOhm, on a copy whose az_opamp had the ports clip and arm with clip
    held low through 100 kOhm in place of az_clip, en and arm rose at 110.004 us, ready at 1110.0 us, and the
    error was 0.084 uV (signoff sim function at tt on that copy, 1 min 11 s of CPU).
+
+Time reversal in the sequencer's co-simulation
+   One overload run of 18 (ff_hot, mismatch sample 2) printed "time reversal in Icarus Shim VPI" at the clk edges
+   where preset falls and en rises: ngspice had passed a time point 2.49 ns after the edge to Icarus, rejected
+   the analog step and went back 40 ps, and the shim reports any step back of more than one tick of Icarus's
+   precision, 1 ps with the kit's cell models. The run's figures were sound, but the error voids it. The routed
+   gates for d_cosim are now compiled against copies of the kit's cell models at 1 ns precision (make logic,
+   build/logic/cosim), and the same sample then ran without the message, with en at 110.004 us and ready at
+   1110.0 us as before (function and overload at ff_hot, core extracted).
 
 Hold and resume
    With hold raised at 505 us, inside phase A, en falls at 550 us after a whole phase B, rises again at 650 us

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // routed az_sequencer for d_cosim in ngspice, with its ports in one input and one output vector
 module az_sequencer_cosim (
