@@ -418,6 +418,19 @@ Unwind latch flipped by a time step
    freeze, unwinding and enable latches now carries a wire estimate of 3 fF, and the five samples then kept
    unwind set until their releasing phase A (the probed copy at reltol 1e-4).
 
+   The loads did not cure it. At the crossing ss, 1.7 V, 85 C with res and cap high the lower-rail overload took
+   14 periods to recover, with Cm wound by 23 mV: in one step of 5.2 ns at 523.891 us, 50 ns before clip rose,
+   the freeze latch and the slave both went high with clip still at 0, so the first phase B of the overdrive ran
+   unfrozen (overload_low in make crossings, core extracted, and a probed copy). With 10 fF on the latch nodes the
+   freeze latch still set early at the same instant, at reltol 1e-5 the latches held, and with Gear integration
+   at reltol 1e-4 the freeze set as clip rose and the channel recovered in 8 periods. Trapezoidal integration
+   rings on the latches' nodes, as the block benches of the clock generator had shown, so the whole-amplifier
+   configurations now integrate by Gear. The offset with no mismatch sample moved from +0.077, +0.101 and -0.070 uV
+   to +0.099, +0.121 and -0.051 uV at tt, ss_cold and ff_hot (offset, core extracted; the first figures are
+   trapezoidal runs of the design before az_clip), and the function bench at ss_cold took 163 s of CPU against
+   133 s with trapezoidal steps (signoff sim function, two runs side by side on an otherwise idle machine), over
+   the 2 min that the budget allows for a 50-cycle run.
+
 Rise of p2m inside a phase
    The clock bench flags a rise of p2m while p2 has been high for a while, from copies of p2 and p2m through RC
    lags. With a 10 ns lag on p2m it read 0.14 V, under its 0.17 V line, on a netlist whose slave latch was
