@@ -425,9 +425,9 @@ Unwind latch flipped by a time step
    freeze latch still set early at the same instant, at reltol 1e-5 the latches held, and with Gear integration
    at reltol 1e-4 the freeze set as clip rose and the channel recovered in 8 periods. Trapezoidal integration
    rings on the latches' nodes, as the block benches of the clock generator had shown, so the whole-amplifier
-   configurations now integrate by Gear. The offset with no mismatch sample moved from +0.077, +0.101 and -0.070 uV
-   to +0.099, +0.121 and -0.051 uV at tt, ss_cold and ff_hot (offset, core extracted; the first figures are
-   trapezoidal runs of the design before az_clip), and the function bench at ss_cold took 163 s of CPU against
+   configurations now integrate by Gear. The offset with no mismatch sample is +0.099, +0.121 and -0.051 uV at
+   tt, ss_cold and ff_hot with Gear (offset, core extracted), against +0.099 uV at tt with trapezoidal steps on
+   the same design, and the function bench at ss_cold took 163 s of CPU against
    133 s with trapezoidal steps (signoff sim function, two runs side by side on an otherwise idle machine), over
    the 2 min that the budget allows for a 50-cycle run.
 
