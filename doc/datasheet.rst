@@ -107,26 +107,25 @@ samples. Typ is tt, or the mean of the magnitudes of its five samples. The chann
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Input offset after 50 cycles, five samples a corner      0.03 uV     0.25 uV     0.54 uV     100 uV max
-Input offset with no mismatch sample, signed             -0.070 uV   +0.080 uV   +0.101 uV   +-1 uV
-Channel error, 5 mV bridge signal, with az_sequencer     0.071 uV    0.084 uV    0.100 uV    100 uV max
+Input offset after 50 cycles, five samples a corner      0.05 uV     0.53 uV     0.98 uV     100 uV max
+Input offset with no mismatch sample, signed             -0.051 uV   +0.099 uV   +0.121 uV   +-1 uV
+Channel error, 5 mV bridge signal, with az_sequencer     0.052 uV    0.094 uV    0.112 uV    100 uV max
 Open-loop DC gain, null loop held, 10 kOhm               111.7 dB    116.4 dB    119.9 dB    85 dB min
-Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.27 MHz    7.23 MHz    10.29 MHz   4 MHz min
-Phase margin, same follower                              71.1 deg    79.0 deg    80.6 deg    55 deg min
+Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.27 MHz    7.24 MHz    10.32 MHz   4 MHz min
+Phase margin, same follower                              71.0 deg    78.9 deg    80.4 deg    55 deg min
 Input-referred noise at 10 kHz, estimate (nV/rtHz)       32.5        39.1        48.6        60 max
-Supply current, clock running                                        0.402 mA                1.1 mA max
+Supply current, clock running                                        0.404 mA                1.1 mA max
 Phase margin of the null amplifier's own loop            89.5 deg    89.6 deg    89.7 deg    55 deg min
 Overshoot while nulling 10 mV                            0%          0%          0%          10% max
-Model against transistors, residual from 10 mV           0.52 uV     0.86 uV     0.97 uV     30 uV max
+Model against transistors, residual from 10 mV           1.13 uV     1.86 uV     2.14 uV     30 uV max
 =======================================================  ==========  ==========  ==========  ==============
 
-The offset after nulling is no longer of one sign: the five samples of each corner lie between -0.40 and
-+0.54 uV. The transistors leave 14.0, 13.9 and 13.7 uV after nulling an injected 10 mV at tt, ss_cold and
-ff_hot, because the null output must then hold Cm about 50 mV from vhold, and the model leaves 13.2, 13.4 and
-12.7 uV. The project holds the follower to a budget of 5 MHz and 60 deg at every corner, which leaves room for
-the wiring of the blocks still to be drawn. At ss, 1.7 V and 85 C with resistors and capacitors high the
-follower keeps 5.89 MHz and 85.1 deg, and at ff, 1.7 V and 85 C with resistors and capacitors low 6.19 MHz and
-70.3 deg (project rows at those crossings, same run). In the drawn core p2 couples 0.019 fF into nout and preset
+The five samples of each corner lie between -0.08 and +0.98 uV after nulling. The transistors leave 15.0, 14.5 and
+14.8 uV after nulling an injected 10 mV at tt, ss_cold and ff_hot, because the null output must then hold Cm about
+50 mV from vhold, and the model leaves 13.2, 13.4 and 12.7 uV. The project holds the follower to a budget of
+5 MHz and 60 deg at every corner, which leaves room for the wiring of the blocks still to be drawn. At ss, 1.7 V
+and 85 C with resistors and capacitors high the follower keeps 5.89 MHz and 85.0 deg, and at ff, 1.7 V and 85 C
+with resistors and capacitors low 6.19 MHz and 70.2 deg (project rows at those crossings, same run). In the drawn core p2 couples 0.019 fF into nout and preset
 none, and each clock line sees cm and cmr within 0.0021 fF (coupling rows of signoff/az_core.toml).
 
 Ripple, start-up and nulling
@@ -139,10 +138,10 @@ overload figures from the overload bench.
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Channel ripple over the last period, input-referred      0.42 uV     0.42 uV     0.43 uV     20 uV max
-Difference of the two phase means, channel               0.03 uV     0.04 uV     0.08 uV     5 uV max
-Offset ripple over the last period                       0.44 uV     0.54 uV     0.72 uV     20 uV max
-Difference of the two phase means, offset bench          0.05 uV     0.10 uV     0.21 uV     5 uV max
+Channel ripple over the last period, input-referred      0.39 uV     0.41 uV     0.42 uV     20 uV max
+Difference of the two phase means, channel               0.03 uV     0.04 uV     0.09 uV     5 uV max
+Offset ripple over the last period                       0.43 uV     0.50 uV     0.54 uV     20 uV max
+Difference of the two phase means, offset bench          0.01 uV     0.08 uV     0.15 uV     5 uV max
 Largest dip of vhold from the first phase on             0.06 mV     0.12 mV     0.13 mV     20 mV max
 First period within 10 uV of the final error             1           3           3           20 max
 Shortest phase pulse                                     9.87 us     9.90 us     9.92 us     9.5 us min
@@ -151,7 +150,11 @@ en from az_sequencer (us)                                110.004     110.004    
 ready from az_sequencer (us)                             1110.0      1110.0      1110.0      1110 to 1110.05
 Decay of the phase-A loop a phase                        0.443       0.493       0.512       0.6 max
 Decay of the phase-B loop a phase                        0.469       0.538       0.604       0.6 max, unmet
-Periods to recover from five clipped periods             21          22          22          20 max, unmet
+Periods to recover, five periods at the upper rail       2           3           8           10 max
+Periods to recover, five periods at the lower rail       7           7           7           10 max
+Frozen phases B at the full-scale signal, either rail    0           0           0           none
+Offset after 50 cycles from 15 mV injected, sequenced                29.6 uV                 100 uV max
+Rise of arm after the first fall of clip, same run                   75.7 us                 0 min
 =======================================================  ==========  ==========  ==========  ==============
 
 The decays are those that the convergence command measures for a 1 mV step, in phase B from the loop settled on
@@ -160,11 +163,40 @@ auxiliary pair of the core compresses, and four recorded attempts have not broug
 another row past its line. The channel still reaches its final error within 10 uV by the third period at every
 corner.
 
-In the overload bench the bridge signal steps from 5 to 30 mV for five periods and back. While out is clipped
-the phase-B loop winds V(cm) - V(cmr) by 151 to 237 mV, and the clipped output leaves the null amplifier only 3
-to 5 mV of error to unwind it, so the channel takes 21 to 22 periods to return within 10 uV of its error before
-the overload. A re-preset of the hold nodes through the sequencer when out clips recovered in 4 to 6 periods in
-trials with an ideal comparator; the clip detector that it needs is not built yet.
+Overload
+--------
+
+While out is clipped the gain network no longer closes the main loop, and every phase B would wind Cm away from
+its nulled level. az_clip raises clip while the output stage's drive o1 shows out at either rail: at the upper
+rail a finger of the output NMOS carries under about 5% of the output source's current, at the lower rail o1
+rises to the first stage's saturated level. While arm and clip are both high, az_clockgen holds S3 open at once
+(p2m low), so the phase B in progress ends early and later ones are skipped, and Cm keeps its correction. Phase A
+runs on. The freeze is latched until a phase A during which clip or arm is low.
+
+In a frozen phase B the null amplifier still takes its input from inp, and its unloaded output runs to one of
+its levels within about half a microsecond. az_clip reads that level (null_up), and az_clockgen samples at the end
+of the phase whether the null amplifier pulls out away from the rail that clip reports. If it does, the hold
+itself keeps out clipped, for example after a step that wound Cm before the freeze acted, and the next phase B
+runs with S3 closed to unwind it; otherwise the overdrive is real and the next phase B stays frozen.
+
+az_sequencer raises arm once it has seen clip low at two successive rising clock edges after reset, so a large
+offset that clips the output at start-up is nulled before the freeze can act, keeps arm through holds, and drops
+it after 64 successive clipped edges, from where the loops null as without the freeze until clip has been low at
+two edges again.
+
+In the overload benches the bridge steps from zero to the full-scale signal (7 mV, or -8 mV towards the lower
+rail, the largest signals of the 1% swing at every corner and crossing) 3 us into the phase B of the sixth nulling
+period, then to 30 mV (or -30 mV) 3 us into the phase B of the 21st for five periods, and back to full scale. The
+figures of the table above come from the same run, the upper rail on the five mismatch samples of each corner.
+Before the freeze acted the null amplifier wound V(cm) - V(cmr) by 1.0 to 4.3 mV at the upper rail and -2.3 to
+-3.1 mV at the lower one, and no phase B was frozen while the full-scale signal was held. At the three corners the
+levels of out at which clip rises and falls lie 5.4 to 39.6 mV beyond the edges of the 1% swing and 5.3 to 9.5 mV
+inside the clipped output (swing bench, same run).
+
+.. figure:: overload.png
+
+   out, clip, p2m and V(cm) - V(cmr) through five periods of 30 mV at the upper rail at tt, nominal (overload
+   bench, core extracted, Gear integration, a separate run of the design of the table).
 
 Noise estimate
 --------------
@@ -245,8 +277,8 @@ Sign-off and planted faults
 `signoff run` checks the amplifier (signoff/az_opamp.toml) at every corner, and the drawn core
 (signoff/az_core.toml) for DRC, LVS and a block bench of the core alone. Each run also applies its planted faults
 to a copy of the design and must see the named check fail. The run of signoff/az_core.toml ends in SIGNOFF PASS,
-and that of signoff/az_opamp.toml in SIGNOFF OPEN, because the decay of the phase-B loop and the overload
-recovery fail, and both are listed in signoff/pending.
+and that of signoff/az_opamp.toml in SIGNOFF OPEN, because the decay of the phase-B loop fails, and it is listed
+in signoff/pending.
 
 =====================  ===========================================================  =========================
 Fault                  Change                                                       Caught by
@@ -255,8 +287,8 @@ null_aux_polarity      the gates of the null amplifier's auxiliary pair swapped 
 main_aux_tail          the core's auxiliary tail M14 at W=2.9, nf=1 in the          row model_agreement
                        schematic and the drawing, so alpha_m rises about fourfold
 en_falling_edge        en registered on the falling clk edge in az_sequencer        row logic_bench
-arm_at_reset           arm raised at the first edge after reset in az_sequencer,    row logic_bench
-                       without the clip-low samples
+arm_at_reset           arm raised at the first edge after reset in az_sequencer,    rows logic_bench and
+                       without the clip-low samples                                 clipped_start_arm
 core_dummy_drain_via   the via from the drain of S3' to its vhold strap left out    LVS of az_core
 =====================  ===========================================================  =========================
 
@@ -264,7 +296,9 @@ Typical curves
 --------------
 
 The curves come from `make plots` (signoff sim of signoff/az_opamp.toml, core extracted, the other blocks
-schematic) and `make plot`, outside CI, run on the same design as the tables.
+schematic) and `make plot`, outside CI. The overload curve was drawn from the design of the tables; the others
+were last drawn on the design before the clip detector and the freeze, with trapezoidal integration, and
+were not redrawn, because make plots also needs the 30 samples of make mismatch, which were not rerun.
 
 .. figure:: follower_loop.png
 
@@ -306,5 +340,7 @@ preset falls at the fifth rising clock edge and nulling starts at the sixth (en 
 bench of the last .ci/run). The channel is within 10 uV of its final error from the third period, and ready rises
 after 50 nulling cycles (same run). A hold stops the phases after a whole phase B and resumes with phase A, so the
 stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim). After an
-overload of the output the nulling recovers on its own in 21 to 22 periods (overload bench, same run). A reset of
-az_sequencer restarts it from preset as at power-up, which was not run after an overload.
+overload of the output the frozen phase-B loop keeps the nulled offset, and the channel is back within 10 uV of
+its earlier error 2 to 8 periods after the overdrive (overload benches, same run), or 3 to 8 periods after forty
+clipped periods (make overload). A reset of az_sequencer restarts it from preset as at power-up, which was not
+run after an overload.

@@ -764,17 +764,19 @@ Model runs
 ----------
 
 The convergence command of the last clean-clone .ci/run (az_core drawn and extracted, the other blocks
-schematic, S2 as small as S3, the second null amplifier and the reworked output stage) gave these figures.
-Residuals are the mean error of cycle 50 after 10 mV injected. dV_cm is now taken with the null amplifier
-driving nout (Injection on Cm).
+schematic, with az_clip, the freeze and Gear integration) gave these figures. Residuals are the mean error of
+cycle 50 after 10 mV injected. dV_cm is taken with the null amplifier driving nout (Injection on Cm). The model's
+parameters came out as in the run before az_clip. The transistors' residual rose by 0.6 to 1.2 uV against that
+run, which was not traced to its cause, and the largest per-cycle gap changed because the model now clips the
+output over the first cycles, which the 10 mV start drives to the rail.
 
 ========================= ========= ========= =========
 Figure                    tt        ss_cold   ff_hot
 ========================= ========= ========= =========
-residual, transistors     14.03 uV  13.94 uV  13.65 uV
+residual, transistors     15.03 uV  14.54 uV  14.82 uV
 residual, model           13.18 uV  13.41 uV  12.68 uV
-agreement                 0.86 uV   0.52 uV   0.97 uV
-largest per-cycle gap     480 uV    1265 uV   500 uV
+agreement                 1.86 uV   1.13 uV   2.14 uV
+largest per-cycle gap     545 uV    946 uV    689 uV
 alpha_m                   5.181     5.478     4.582
 alpha_n                   8.348     9.164     7.217
 null gain at vhold        81.6 dB   83.6 dB   79.4 dB

@@ -50,37 +50,47 @@ doc/datasheet.rst has the same figures with the curves, and the 30-sample distri
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.03 to 0.54 uV | 0.03 to 0.46 uV | 0.21 to 0.47 uV |
-| offset with no mismatch sample, signed | within 1 uV (project row) | +0.080 uV | +0.101 uV | -0.070 uV |
-| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.084 uV | 0.100 uV | 0.071 uV |
+| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.05 to 0.98 uV | 0.07 to 0.85 uV | 0.08 to 0.91 uV |
+| offset with no mismatch sample, signed | within 1 uV (project row) | +0.099 uV | +0.121 uV | -0.051 uV |
+| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.094 uV | 0.112 uV | 0.052 uV |
 | open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 116.4 dB | 119.9 dB | 111.7 dB |
-| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz (budget 5 MHz) | 7.23 MHz | 10.29 MHz | 6.27 MHz |
-| follower phase margin | at least 55 deg (budget 60 deg) | 79.0 deg | 80.6 deg | 71.1 deg |
+| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz (budget 5 MHz) | 7.24 MHz | 10.32 MHz | 6.27 MHz |
+| follower phase margin | at least 55 deg (budget 60 deg) | 78.9 deg | 80.4 deg | 71.0 deg |
 | input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz (budget 51) | 39.1 | 32.5 | 48.6 |
-| supply current, clock running | at most 1.1 mA at tt | 0.402 mA | | |
+| supply current, clock running | at most 1.1 mA at tt | 0.404 mA | | |
 | phase margin of the null amplifier's own loop | at least 55 deg | 89.6 deg | 89.7 deg | 89.5 deg |
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
-| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 0.86 uV | 0.52 uV | 0.97 uV |
-| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.42 uV | 0.43 uV | 0.42 uV |
+| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 1.86 uV | 1.13 uV | 2.14 uV |
+| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.41 uV | 0.39 uV | 0.42 uV |
 | vhold dip from the first phase on | at most 20 mV (project row) | 0.12 mV | 0.06 mV | 0.13 mV |
-| offset before nulling, preset high, same samples | within 5 mV (project row) | -80 to 721 uV | -74 to 702 uV | -92 to 752 uV |
+| offset before nulling, preset high, same samples | within 5 mV (project row) | 1 to 355 uV | 6 to 348 uV | -7 to 366 uV |
 | decay of the phase-B loop a phase | at most 0.6 (project row) | 0.538 | 0.604, unmet | 0.469 |
-| periods to recover from five clipped periods | at most 20 (project row) | 22, unmet | 21, unmet | 21, unmet |
+| periods to recover from five periods clipped at the upper rail, five samples | at most 10 (project row) | 2 to 3 | 7 to 8 | 3 to 4 |
+| periods to recover from five periods clipped at the lower rail | at most 10 (project row) | 7 | 7 | 7 |
+| frozen phases B at the full-scale signal, either rail | none (project rows) | 0 | 0 | 0 |
+| offset after 50 cycles from 15 mV injected, clipped start, sequenced | at most 100 uV (project row) | | 29.6 uV | |
+| rise of arm after the first fall of clip in that run | at least 0 (project row) | | 75.7 us | |
+| margin of the clip levels outside the 1% swing, upper and lower rail | at least 0 (project rows) | 14.7, 23.8 mV | 5.4, 17.6 mV | 39.6, 33.8 mV |
+| margin of the clipped output beyond the clip levels, upper and lower rail | at least 0 (project rows) | 6.2, 7.3 mV | 5.8, 5.3 mV | 6.9, 9.5 mV |
 
-The follower keeps 5.89 MHz and 85.1 deg at ss, 1.7 V and 85 C with res and cap high, and 6.19 MHz and 70.3 deg
+The follower keeps 5.89 MHz and 85.0 deg at ss, 1.7 V and 85 C with res and cap high, and 6.19 MHz and 70.2 deg
 at ff, 1.7 V and 85 C, crossings that no locked corner reaches (same run). The noise figure is an estimate,
 because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null amplifier's
 sampled noise folded by the noise bandwidths of both nulling loops over the clock rate. The sequencer's logic
 bench and reset test give no failed check and no unknown output, and the routed sequencer has 46.9 ns of setup
-and 0.83 ns of hold slack at the slow corner and 48.8 ns and 0.090 ns at the fast corner with a 5% derate, with
+and 0.84 ns of hold slack at the slow corner and 48.7 ns and 0.100 ns at the fast corner with a 5% derate, with
 no routing violation. The drawn core has no DRC error, matches its schematic, and holds 0.019 fF between p2 and
 nout. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF OPEN on signoff/az_opamp.toml,
-whose two open items are project rows listed in signoff/pending. The phase-B loop decays by 0.604 a phase at
-ss_cold against the 0.6 of the budget, out of reach by four recorded attempts (doc/attempts). After an
-overload the channel takes 21 to 22 periods to recover against 20, and a re-preset through the sequencer on a
-clip recovered in 4 to 6 periods in trials but is not built yet (doc/design_notes.rst). Outside CI, `make
-mismatch` gives a nulled mean of 0.00 to 0.14 uV and a worst sample of 1.60 uV over 30 samples at each corner,
-and `make tolerance` moves the offset with no mismatch sample by 0.005 uV at most when reltol is tightened tenfold.
+whose one open item is a project row listed in signoff/pending: the phase-B loop decays by 0.604 a phase at
+ss_cold against the 0.6 of the budget, out of reach by four recorded attempts (doc/attempts). While out is
+clipped and the sequencer has armed it, the phase-B loop is frozen, and the channel comes back within 10 uV of
+its error before the overload in 2 to 8 periods. The mismatch samples of this run differ from those of earlier
+runs, because the new cells draw mismatch too. Outside CI, `make overload` recovered from forty clipped periods
+in 3, 8 and 3 periods at tt, ss_cold and ff_hot with no frozen phase at full scale, and the overload benches at
+the four crossings of `make crossings` recovered in 4 to 8 periods, both with Gear integration (design notes).
+`make mismatch` and `make tolerance` were last run on the design before the clip detector, with trapezoidal
+integration: a nulled mean of 0.00 to 0.14 uV and a worst sample of 1.60 uV over 30 samples at each corner, and
+a move of 0.005 uV at most in the offset with no mismatch sample when reltol is tightened tenfold.
 
 ## Ports
 
