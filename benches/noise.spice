@@ -17,7 +17,7 @@ cload out vref 10p
 
 * phase A: the null path from its blocks, S1 on inn, S2 and S2' closed, vhold from az_bias, and a source
 * between S1 and the null amplifier
-xbias_a vdd vss ibias_a vbp_a vbpc_a vbn_a vbnc_a vhold_a az_bias
+xbias_a vdd vss ibias_a 0 vbp_a vbpc_a vbn_a vbnc_a vhold_a az_bias
 ireference_a ibias_a 0 10u
 rsource_a ibias_a 0 20meg
 xclock_a vdd vss vdd vdd 0 0 0 0 p1_a p1b_a p2_a p2b_a p2m_a sense_a az_clockgen
@@ -29,7 +29,7 @@ iprobe_a 0 cn_a dc 0 ac 1
 
 * phase B: the gain-of-100 channel from the blocks of az_opamp with a source between S1 and the null
 * amplifier, S1 on inp, S3 and S3' closed, Cn held at vhold
-xbias_b vdd vss ibias_b vbp_b vbpc_b vbn_b vbnc_b vhold_b az_bias
+xbias_b vdd vss ibias_b 0 vbp_b vbpc_b vbn_b vbnc_b vhold_b az_bias
 ireference_b ibias_b 0 10u
 rsource_b ibias_b 0 20meg
 xclock_b vdd vss 0 vdd clip_b 0 clip_high_b null_up_b p1_b p1b_b p2_b p2b_b p2m_b sense_b az_clockgen
@@ -54,7 +54,7 @@ vmaster_b xclock_b.master_in 0 0
 vslave_b xclock_b.slave_in 0 0
 
 * null amplifier alone with its output held at vhold, for its transconductance
-xbias_g vdd vss ibias_g vbp_g vbpc_g vbn_g vbnc_g vhold_g az_bias
+xbias_g vdd vss ibias_g 0 vbp_g vbpc_g vbn_g vbnc_g vhold_g az_bias
 ireference_g ibias_g 0 10u
 rsource_g ibias_g 0 20meg
 vnull_g nip_g vref dc 0 ac 1

@@ -4,7 +4,7 @@ vground vss 0 0
 vreference vref 0 {vcm}
 ireference ibias 0 10u
 rsource ibias 0 20meg
-xbias vdd vss ibias vbp vbpc vbn vbnc vhold az_bias
+xbias vdd vss ibias 0 vbp vbpc vbn vbnc vhold az_bias
 
 * held in phase A, both null inputs at vref through S1
 xclock vdd vss vdd vdd 0 0 0 0 p1 p1b p2 p2b p2m sense az_clockgen

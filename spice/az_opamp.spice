@@ -2,7 +2,7 @@
 .subckt az_opamp vdd vss inp inn out ibias clk en preset clip arm
 
 * bias and phases
-xbias vdd vss ibias vbp vbpc vbn vbnc vhold az_bias
+xbias vdd vss ibias preset vbp vbpc vbn vbnc vhold az_bias
 xclock vdd vss clk en clip arm clip_high null_up p1 p1b p2 p2b p2m sense az_clockgen
 
 * main path

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=ibias}
+C {devices/ipin.sym} -400 100 0 0 {name=p8 lab=preset}
 C {devices/opin.sym} -400 120 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 160 0 0 {name=p4 lab=vbpc}
 C {devices/opin.sym} -400 200 0 0 {name=p5 lab=vbn}
@@ -98,11 +99,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M13 L=1 W=16 nf=4 mult=1 ad="'i
 C {devices/lab_pin.sym} 380 900 0 0 {name=l64 lab=hold_gate}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l65 lab=hold_gate}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 420 930 0 1 {name=l67 lab=vhold}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l67 lab=vhold_raw}
 T {m10 at twice the width} 450 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M14 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l68 lab=hold_gate}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l69 lab=vhold}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l69 lab=vhold_raw}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l71 lab=vss}
 T {triode, its drop is vhold: high enough for the null output cascode at the low end of the hold span, low enough for the auxiliary pairs at the high end} 850 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R2 W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 870 0 1 {name=l72 lab=vhold_raw}
+C {devices/lab_pin.sym} 1200 930 0 1 {name=l73 lab=vhold}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l74 lab=vss}
+T {about 2 MOhm: with a dummy on vhold the corner is near 1 kHz, well under both nulling loops, so the dummies sample no noise of the stack} 1250 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l75 lab=preset}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l76 lab=vhold_raw}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l78 lab=vhold}
+T {bypass of r2 while preset is high, so the stack charges the four holds; least width, for the least step on vhold when it opens} 1650 840 0 0 0.2 0.2 {}

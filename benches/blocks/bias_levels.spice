@@ -2,7 +2,7 @@ bias interface of az_bias against the unit devices that use it
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
 rbias ibias 0 10Meg
-xbias vdd 0 ibias vbp vbpc vbn vbnc vhold az_bias
+xbias vdd 0 ibias 0 vbp vbpc vbn vbnc vhold az_bias
 
 * units at a mid-rail drain
 xpunit pd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2

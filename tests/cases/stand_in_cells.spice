@@ -3,7 +3,7 @@
 * each switch is a conductance that rises smoothly to 10 mS about a gate voltage of 0.9 V, because an sw element
 * keeps its state through a later operating point
 
-.subckt az_bias vdd vss ibias vbp vbpc vbn vbnc vhold
+.subckt az_bias vdd vss ibias preset vbp vbpc vbn vbnc vhold
 rsink ibias vss 10k
 vhold vhold vss 0.3
 vbp vbp vss 1.0
