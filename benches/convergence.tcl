@@ -89,6 +89,19 @@ proc run_deck {path {tolerated {}}} {
     return $text
 }
 
+# mean error of each of the 50 nulling cycles, into transistor_cycles.txt, for the control blocks below
+set cycle_means {let error = (v(out) - v(vref))/100
+let k = 1
+while k <= 50
+  let start = 110u + (k - 1)*20u
+  let stop = start + 20u
+  let cycle = 1e9
+  meas tran cycle avg error from=$&start to=$&stop
+  echo "cycle $&k $&cycle" >> transistor_cycles.txt
+  let k = k + 1
+end
+}
+
 # the whole amplifier with the injection source, from its operating point with preset and en from sources, or
 # sequenced from power-up by the routed sequencer
 proc write_deck {path control} {
@@ -125,20 +138,10 @@ if {$sequenced} {
         fail "no routed sequencer build/logic/az_sequencer_cosim.vvp (make logic)"
     }
     cd $folder
-    write_deck [file join $folder sequenced.spice] {.control
+    write_deck [file join $folder sequenced.spice] [string map [list @CYCLES $cycle_means] {.control
 save v(out) v(vref) v(vdd) v(clip) v(arm) v(en)
 tran 100n 1110.5u uic
-let error = (v(out) - v(vref))/100
-let k = 1
-while k <= 50
-  let start = 110u + (k - 1)*20u
-  let stop = start + 20u
-  let cycle = 1e9
-  meas tran cycle avg error from=$&start to=$&stop
-  echo "cycle $&k $&cycle" >> transistor_cycles.txt
-  let k = k + 1
-end
-
+@CYCLES
 * a clip that never falls once en has risen leaves the run's end as its time
 let half = 0.5*v(vdd)[length(v(vdd)) - 1]
 let run_end = time[length(time) - 1]
@@ -155,7 +158,7 @@ echo "en_rise_us = $&en_rise_us"
 echo "clip_fall_us = $&clip_fall_us"
 echo "arm_rise_us = $&arm_rise_us"
 .endc
-.end}
+.end}]
     set text [run_deck [file join $folder sequenced.spice] {{^Error: measure  clip_fall  when\(WHEN\) : out of interval$}}]
     if {[catch {measure::read_cycles $transistor_file $cycles} offsets]} {
         fail $offsets
@@ -250,21 +253,11 @@ if {[catch {measure::read_cycles $model_file $cycles} model_offsets]} {
 
 # transistors
 
-write_deck [file join $folder convergence.spice] {.control
+write_deck [file join $folder convergence.spice] [string map [list @CYCLES $cycle_means] {.control
 save v(out) v(vref)
 tran 100n 1110.5u
-let error = (v(out) - v(vref))/100
-let k = 1
-while k <= 50
-  let start = 110u + (k - 1)*20u
-  let stop = start + 20u
-  let cycle = 1e9
-  meas tran cycle avg error from=$&start to=$&stop
-  echo "cycle $&k $&cycle" >> transistor_cycles.txt
-  let k = k + 1
-end
-.endc
-.end}
+@CYCLES.endc
+.end}]
 run_deck [file join $folder convergence.spice]
 
 if {[catch {measure::read_cycles $transistor_file $cycles} offsets]} {
