@@ -89,24 +89,24 @@ C {devices/lab_pin.sym} 800 570 0 1 {name=l51 lab=vhold}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l52 lab=vss}
 T {decoupling unit} 850 540 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M12 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M12 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l60 lab=vbp}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l63 lab=hold_gate}
-T {two vbp units, 10 uA for a stiff vhold} 50 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M13 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four vbp units, 20 uA, so that the stack has settled with the holds on it when preset falls} 50 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M13 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l64 lab=hold_gate}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l65 lab=hold_gate}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l67 lab=vhold_raw}
-T {m10 at twice the width} 450 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M14 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {m10 at four times the width} 450 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M14 L=6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l68 lab=hold_gate}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l69 lab=vhold_raw}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l71 lab=vss}
-T {triode, its drop is vhold: high enough for the null output cascode at the low end of the hold span, low enough for the auxiliary pairs at the high end} 850 840 0 0 0.2 0.2 {}
+T {triode, its drop is vhold: high enough for the null output cascode at the low end of the hold span, low enough for the auxiliary pairs at the high end; two fingers of 1.5 um, because one wider finger has another threshold and lowers vhold by 20 mV} 850 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R2 W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l72 lab=vhold_raw}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l73 lab=vhold}

@@ -4,7 +4,7 @@ vdetector vdd_clip 0 {vdd}
 vreference vref 0 {vcm}
 ireference ibias 0 10u
 rsource ibias 0 20meg
-xbias vdd 0 ibias 0 vbp vbpc vbn vbnc vhold az_bias
+xbias vdd 0 ibias preset vbp vbpc vbn vbnc vhold az_bias
 xoutput vdd 0 o1 out vbp az_output
 xclip vdd_clip 0 o1 nout vbp sense clip clip_high null_up az_clip
 cclip clip 0 50f

@@ -3,7 +3,8 @@ vdd vdd 0 {vdd}
 vref vref 0 {vcm}
 ibias ibias 0 10u
 rbias ibias 0 10Meg
-xbias vdd 0 ibias 0 vbp vbpc vbn vbnc vhold az_bias
+* preset high keeps vhold on its stack, because the bench drives nout from vhold
+xbias vdd 0 ibias vdd vbp vbpc vbn vbnc vhold az_bias
 xcore vdd 0 inp out vhold nout p2 0 vbp vbpc vbn vbnc o1 az_core
 xout vdd 0 o1 out vbp az_output
 rload out vref 10k

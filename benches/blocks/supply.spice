@@ -5,7 +5,8 @@ vout vddout 0 {vdd}
 vref vref 0 {vcm}
 ibias ibias 0 10u
 rbias ibias 0 10Meg
-xbias vddbias 0 ibias 0 vbp vbpc vbn vbnc vhold az_bias
+* preset high keeps vhold on its stack, because the bench drives nout from vhold
+xbias vddbias 0 ibias vddbias vbp vbpc vbn vbnc vhold az_bias
 xcore vddcore 0 inp out vhold nout p2 0 vbp vbpc vbn vbnc o1 az_core
 xout vddout 0 o1 out vbp az_output
 rload out vref 10k
