@@ -37,7 +37,7 @@ Block diagram
                       +---------------+
    clk, en --> az_clockgen --> p1 p1b p2 p2b (to every switch)
    clip, arm -> az_clockgen: p2 held low while both are high, until a phase A with either low
-   preset ---> hold nodes tied to vhold until the loops start
+   preset ---> hold nodes tied to vhold, its filter bypassed, until the loops start
    ibias ----> az_bias ------> vbp vbpc vbn vbnc vhold (to every stage)
    o1 -------> az_clip ------> clip (out at either rail)
 
@@ -50,7 +50,7 @@ az_null      null amplifier with its own auxiliary pair on Cn and Cn'
 az_switches  S1 at the null input with half-size dummies, S2 and S2', Cn and Cn', the preset switches
 az_clockgen  non-overlapping phases p1 and p2 and their complements from clk and en, and the latch that freezes p2
 az_clip      two comparators on the output stage's drive o1 that raise clip while out is clipped at either rail
-az_bias      vbp, vbpc, vbn and vbnc from ibias, and the hold level vhold from a stack of its own
+az_bias      vbp, vbpc, vbn and vbnc from ibias, and vhold from a stack of its own through a filter for the dummies
 az_gain      the gain-of-100 network of the channel, outside the amplifier
 ============ =====================================================================================================
 
@@ -68,7 +68,7 @@ out     output     drives 10 pF in parallel with 10 kOhm returned to the channel
 ibias   input      10 uA bias reference current, sunk from the pin
 clk     input      50 kHz nulling clock, CMOS levels, phase A while high
 en      input      high lets the phases run; low holds both loops with every hold switch open
-preset  input      high from power-up until the loops start: the four hold nodes are tied to vhold
+preset  input      high from power-up until the loops start: the four hold nodes are tied to vhold, whose filter is bypassed
 clip    output     high while out is clipped at either rail, a CMOS level
 arm     input      high lets a clip freeze the phase-B loop; low at reset and after a timeout
 ======  =========  ============================================================================================
@@ -107,20 +107,20 @@ samples. Typ is tt, or the mean of the magnitudes of its five samples. The chann
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Input offset after 50 cycles, five samples a corner      0.05 uV     0.53 uV     0.98 uV     100 uV max
-Input offset with no mismatch sample, signed             -0.051 uV   +0.099 uV   +0.121 uV   +-1 uV
-Channel error, 5 mV bridge signal, with az_sequencer     0.052 uV    0.094 uV    0.112 uV    100 uV max
+Input offset after 50 cycles, five samples a corner      0.06 uV     0.23 uV     0.48 uV     100 uV max
+Input offset with no mismatch sample, signed             -0.033 uV   +0.110 uV   +0.129 uV   +-1 uV
+Channel error, 5 mV bridge signal, with az_sequencer     0.035 uV    0.105 uV    0.119 uV    100 uV max
 Open-loop DC gain, null loop held, 10 kOhm               111.7 dB    116.4 dB    119.9 dB    85 dB min
-Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.27 MHz    7.24 MHz    10.32 MHz   4 MHz min
+Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.27 MHz    7.23 MHz    10.32 MHz   4 MHz min
 Phase margin, same follower                              71.0 deg    78.9 deg    80.4 deg    55 deg min
-Input-referred noise at 10 kHz, estimate (nV/rtHz)       32.5        39.1        48.6        60 max
-Supply current, clock running                                        0.404 mA                1.1 mA max
+Input-referred noise at 10 kHz, estimate (nV/rtHz)       32.7        39.4        48.9        60 max
+Supply current, clock running                                        0.413 mA                1.1 mA max
 Phase margin of the null amplifier's own loop            89.5 deg    89.6 deg    89.7 deg    55 deg min
 Overshoot while nulling 10 mV                            0%          0%          0%          10% max
-Model against transistors, residual from 10 mV           1.13 uV     1.86 uV     2.14 uV     30 uV max
+Model against transistors, residual from 10 mV           1.09 uV     1.81 uV     2.10 uV     30 uV max
 =======================================================  ==========  ==========  ==========  ==============
 
-The five samples of each corner lie between -0.08 and +0.98 uV after nulling. The transistors leave 15.0, 14.5 and
+The five samples of each corner lie between -0.48 and +0.37 uV after nulling. The transistors leave 15.0, 14.5 and
 14.8 uV after nulling an injected 10 mV at tt, ss_cold and ff_hot, because the null output must then hold Cm about
 50 mV from vhold, and the model leaves 13.2, 13.4 and 12.7 uV. The project holds the follower to a budget of
 5 MHz and 60 deg at every corner, which leaves room for the wiring of the blocks still to be drawn. At ss, 1.7 V
@@ -138,29 +138,29 @@ overload figures from the overload bench.
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Channel ripple over the last period, input-referred      0.39 uV     0.41 uV     0.42 uV     20 uV max
-Difference of the two phase means, channel               0.03 uV     0.04 uV     0.09 uV     5 uV max
-Offset ripple over the last period                       0.43 uV     0.50 uV     0.54 uV     20 uV max
-Difference of the two phase means, offset bench          0.01 uV     0.08 uV     0.15 uV     5 uV max
-Largest dip of vhold from the first phase on             0.06 mV     0.12 mV     0.13 mV     20 mV max
-First period within 10 uV of the final error             1           3           3           20 max
+Channel ripple over the last period, input-referred      0.36 uV     0.41 uV     0.41 uV     20 uV max
+Difference of the two phase means, channel               0.02 uV     0.02 uV     0.02 uV     5 uV max
+Offset ripple over the last period                       0.41 uV     0.50 uV     0.55 uV     20 uV max
+Difference of the two phase means, offset bench          0.01 uV     0.05 uV     0.07 uV     5 uV max
+Largest dip of vhold from the first phase on             0.07 mV     0.07 mV     0.07 mV     20 mV max
+First period within 10 uV of the final error             1           1           1           20 max
 Shortest phase pulse                                     9.87 us     9.90 us     9.92 us     9.5 us min
 p1 and p2 pulses in the 50 nulling cycles                50          50          50          exactly 50
 en from az_sequencer (us)                                110.004     110.004     110.004     110 to 110.05
 ready from az_sequencer (us)                             1110.0      1110.0      1110.0      1110 to 1110.05
-Decay of the phase-A loop a phase                        0.443       0.493       0.512       0.6 max
+Decay of the phase-A loop a phase                        0.448       0.497       0.515       0.6 max
 Decay of the phase-B loop a phase                        0.469       0.538       0.604       0.6 max, unmet
-Periods to recover, five periods at the upper rail       2           3           8           10 max
+Periods to recover, five periods at the upper rail       4           4           7           10 max
 Periods to recover, five periods at the lower rail       7           7           7           10 max
 Frozen phases B at the full-scale signal, either rail    0           0           0           none
 Offset after 50 cycles from 15 mV injected, sequenced                29.6 uV                 100 uV max
-Rise of arm after the first fall of clip, same run                   75.7 us                 0 min
+Rise of arm after the first fall of clip, same run                   75.6 us                 0 min
 =======================================================  ==========  ==========  ==========  ==============
 
 The decays are those that the convergence command measures for a 1 mV step, in phase B from the loop settled on
 the 10 mV injected. The phase-B loop is slower than the budget at ss_cold, where alpha_m Cm is largest and the
 auxiliary pair of the core compresses, and four recorded attempts have not brought it to 0.6 without taking
-another row past its line. The channel still reaches its final error within 10 uV by the third period at every
+another row past its line. The channel still reaches its final error within 10 uV from the first period at every
 corner.
 
 Overload
@@ -188,48 +188,55 @@ In the overload benches the bridge steps from zero to the full-scale signal (7 m
 rail, the largest signals of the 1% swing at every corner and crossing) 3 us into the phase B of the sixth nulling
 period, then to 30 mV (or -30 mV) 3 us into the phase B of the 21st for five periods, and back to full scale. The
 figures of the table above come from the same run, the upper rail on the five mismatch samples of each corner.
-Before the freeze acted the null amplifier wound V(cm) - V(cmr) by 1.0 to 4.3 mV at the upper rail and -2.3 to
--3.1 mV at the lower one, and no phase B was frozen while the full-scale signal was held. At the three corners the
-levels of out at which clip rises and falls lie 5.4 to 39.6 mV beyond the edges of the 1% swing and 5.3 to 9.5 mV
+Before the freeze acted the null amplifier wound V(cm) - V(cmr) by 0.4 to 2.6 mV at the upper rail and -2.2 to
+-3.0 mV at the lower one, and no phase B was frozen while the full-scale signal was held. At the three corners the
+levels of out at which clip rises and falls lie 5.4 to 39.6 mV beyond the edges of the 1% swing and 5.3 to 9.4 mV
 inside the clipped output (swing bench, same run).
 
 .. figure:: overload.png
 
    out, clip, p2m and V(cm) - V(cmr) through five periods of 30 mV at the upper rail at tt, nominal (overload
-   bench, core extracted, Gear integration, a separate run of the design of the table).
+   bench, core extracted, Gear integration, on the design before the filtered vhold).
 
 Noise estimate
 --------------
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench adds, in power, the
 main path's input-referred noise at 10 kHz from .noise with both loops held (vn_main) to two sampled terms. Each
-sampled term is the null amplifier's input-referred white noise with S1 conducting (vn_null), taken on Cn
-because S2's own channel noise appears across S2 and never reaches the hold, folded into the signal band by the
-noise bandwidth of its nulling loop over the clock rate, NBW_A for the phase-A loop through Cn and NBW_B for the
-phase-B loop through Cm. The terms below come from the same run (noise bench, core extracted).
+sampled term starts from the null path's noise on the held difference that its auxiliary pair sees, V(cn) -
+V(cnr) in phase A and V(cm) - V(cmr) in phase B, with S1 conducting and vhold from az_bias. It is referred to
+the null amplifier's input by a source between S1 and the null amplifier, taken at its white floor over 10 kHz
+to 1 MHz (vn_held_a, vn_held_b), and folded into the signal band by the noise bandwidth of its nulling loop over
+the clock rate, NBW_A for the phase-A loop through Cn and NBW_B for the phase-B loop through Cm. The densities
+at 10 kHz also carry the flicker of the null amplifier and, in phase B, the main path's own noise, and are
+listed for reference. The terms below come from the same run (noise bench, core extracted).
 
 ==========================  ==========  ==========  ==========  ==========
 Term                        tt          ss_cold     ff_hot      Unit
 ==========================  ==========  ==========  ==========  ==========
 vn_main                     23.4        20.3        26.4        nV/rtHz
-vn_null                     25.3        20.8        31.1        nV/rtHz
-noise factor K              1.50        1.52        1.65
+vn_held_a, floor            25.3        20.7        30.9        nV/rtHz
+vn_held_b, floor            25.9        21.2        31.5        nV/rtHz
+vn_held_a at 10 kHz         31.3        26.4        37.1        nV/rtHz
+vn_held_b at 10 kHz         38.7        33.0        45.2        nV/rtHz
+noise factor K              1.48        1.49        1.62
 NBW_A                       17.3        16.5        19.7        kHz
-NBW_B                       20.9        20.7        23.6        kHz
-sampled term, phase A       21.0        16.9        27.6        nV/rtHz
-sampled term, phase B       23.2        18.9        30.2        nV/rtHz
-total at 10 kHz             39.1        32.5        48.6        nV/rtHz
+NBW_B                       20.9        20.7        23.7        kHz
+sampled term, phase A       21.0        16.8        27.4        nV/rtHz
+sampled term, phase B       23.7        19.3        30.7        nV/rtHz
+total at 10 kHz             39.4        32.7        48.9        nV/rtHz
 ==========================  ==========  ==========  ==========  ==========
 
-The project holds the estimate to 51 nV/rtHz, 15% under the limit, until the null path is drawn. At the four
-crossings of make crossings it is 35.0 to 47.5 nV/rtHz.
+The project holds the estimate to 51 nV/rtHz, 15% under the limit, and both sampled terms together to 43
+nV/rtHz. The four crossings of make crossings give 35.1 to 47.7 nV/rtHz (noise of crossings.toml, core extracted).
 
 Offset distribution
 -------------------
 
 Outside CI, `make mismatch` runs the offset bench on 30 fixed-seed mismatch samples at each corner with the core
 extracted, and takes the raw offset of each sample from the same run before nulling, while preset holds both
-auxiliary pairs balanced. The first five samples are those of the sign-off run.
+auxiliary pairs balanced. The table comes from its last run, on the design before the clip detector and the
+filtered vhold, whose first five samples were those of the sign-off run of that design.
 
 =============  ==========  ==========  ==========  ==========  ==========  ==========
 Corner         Nulled      Nulled      Nulled      Raw         Raw         Raw
@@ -296,9 +303,10 @@ Typical curves
 --------------
 
 The curves come from `make plots` (signoff sim of signoff/az_opamp.toml, core extracted, the other blocks
-schematic) and `make plot`, outside CI. The overload curve was drawn from the design of the tables; the others
-were last drawn on the design before the clip detector and the freeze, with trapezoidal integration, and
-were not redrawn, because make plots also needs the 30 samples of make mismatch, which were not rerun.
+schematic) and `make plot`, outside CI. None was redrawn for the filtered vhold of the tables, because make plots
+also needs the 30 samples of make mismatch, which were not rerun. The overload curve comes from the design just
+before it, and the others from the design before the clip detector and the freeze, with trapezoidal
+integration. The terms printed on the noise curve are those of the estimate as it was then taken, on Cn alone.
 
 .. figure:: follower_loop.png
 
@@ -337,10 +345,10 @@ The reference of the gain network and of the load must be the channel's own mid-
 of load current through 2 Ohm of common return already shifts the output by 100 uV input-referred (a hand
 calculation). The hold capacitors are in the core, so no external part is needed. After the reset is released,
 preset falls at the fifth rising clock edge and nulling starts at the sixth (en at 110.004 us in the function
-bench of the last .ci/run). The channel is within 10 uV of its final error from the third period, and ready rises
+bench of the last .ci/run). The channel is within 10 uV of its final error from the first period, and ready rises
 after 50 nulling cycles (same run). A hold stops the phases after a whole phase B and resumes with phase A, so the
 stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim). After an
 overload of the output the frozen phase-B loop keeps the nulled offset, and the channel is back within 10 uV of
-its earlier error 2 to 8 periods after the overdrive (overload benches, same run), or 3 to 8 periods after forty
+its earlier error 4 to 7 periods after the overdrive (overload benches, same run), or 4 to 7 periods after forty
 clipped periods (make overload). A reset of az_sequencer restarts it from preset as at power-up, which was not
 run after an overload.

@@ -197,6 +197,58 @@ Per-phase decay at ss_cold
    best figure, 0.604 at ss_cold. The channel is within 10 uV of its final error from the third period on at
    every corner (function, core extracted).
 
+Noise of vhold on the dummies
+   S2' and S3' sample vhold onto Cn' and Cm' every period. vhold came straight from the M13/M14 stack of
+   az_bias, about 500 nV/rtHz at 10 kHz and 130 nV/rtHz at 100 kHz with Cn' on it at tt (.noise of a copy of
+   the noise bench). The nulling loops follow vhold only within their noise bandwidths of 16 to 24 kHz, so the
+   rest stays on each dummy when its switch opens, and the auxiliary pair takes it as a correction error. The
+   noise bench had taken the null amplifier's white floor on V(cn) alone, where Cn follows Cn' and the dummy's
+   noise cancels, and gave 39.1, 32.5 and 48.6 nV/rtHz at tt, ss_cold and ff_hot. It now takes the null path
+   on the held difference of each phase, V(cn) - V(cnr) in phase A and V(cm) - V(cmr) in phase B, referred to
+   the null amplifier's input by a source between S1 and the null amplifier. On the old az_bias the floors
+   were then 62.8 and 94.1 nV/rtHz at tt and the estimate 103.3, 84.5 and 122.8 nV/rtHz (noise, core
+   extracted). With S2' and S3' fed from an ideal source at vhold's level the same floors were 26.2 and 29.0
+   nV/rtHz (a copy of the bench at tt).
+
+   The vhold port of az_bias is now fed through R2, a res_high_po of W=0.35 and L=2000 (1.99 MOhm at tt),
+   with the 7.2 pF of decoupling on the port. With a dummy on vhold the corner is near 1 kHz. Copies with
+   L=1000 and L=3000 gave phase-B floors of 32.0 and 31.4 nV/rtHz at ff_hot. M15, a minimum nfet on preset,
+   bypasses R2 while preset is high, because R2 alone would take about 0.7 ms to charge the 345 pF of holds
+   from power-up. S2' and S3' draw and return the same channel charge over a period, so R2 carries no DC
+   current and vhold keeps its level. The floors are now 25.3 and 25.9 nV/rtHz at tt, and the estimate is
+   39.4, 32.7 and 48.9 nV/rtHz at tt, ss_cold and ff_hot with sampled terms of 31.7, 25.6 and 41.1 nV/rtHz
+   (noise of the .ci/run, core extracted), and 35.1 to 47.7 nV/rtHz at the four crossings (noise of
+   crossings.toml). At 10 kHz the densities on the held differences are 31.3 and 38.7 nV/rtHz at tt and 37.1
+   and 45.2 nV/rtHz at ff_hot, above the floors by the null amplifier's flicker and, in phase B, the main
+   path's own noise. The estimate takes the floors, as before, and with the 10 kHz densities in their place it
+   would read 49.8, 42.2 and 60.9 nV/rtHz (arithmetic on the same run).
+
+   The model's parameter decks then read share_m as 0.38 and missed model_agreement by 3.7 mV at tt
+   (convergence), because they take vhold as the reference of their probes and stand-in holds, which R2 no
+   longer allows. The benches that include bias_reference.spice hold the bypass on, and the command gives its
+   earlier figures again (agreement 1.81, 1.09 and 2.10 uV in the .ci/run).
+
+Settling of vhold behind R2
+   With R2 in place the function bench at ss, 1.7 V, 85 C with res and cap high left 2.96 uV of error after 50
+   cycles, against 0.10 uV before, settled from cycle 15, and vhold moved 3.6 mV from the first phase on
+   (function of crossings.toml, core extracted). When preset fell at 90 us the stack had not settled with the
+   345 pF of holds on it (a time constant near 17 us there), and vhold then followed it through R2 with a time
+   constant near 0.2 ms, so the dummies drifted through the 50 cycles and both loops trailed them. The stack
+   now carries 20 uA with M12 and M13 twice as wide and M14 as two fingers of its old width. The same bench
+   gives 0.11 uV, settles from cycle 1, and vhold moves 0.18 mV. One M14 of W=3 in a single finger gave vhold
+   20 mV lower, because the threshold of the narrow finger sets the level (copies of that run). In the
+   .ci/run vhold moves 0.07 mV at most and the channel settles from the first period at every corner.
+
+Overload recovery with the filtered vhold
+   Five periods at the upper rail at ff, 1.9 V, 85 C with res and cap high, with no mismatch sample, now take 6
+   periods to recover against 4 before (overload of crossings.toml on both designs, core extracted). With the
+   filter, V(cm) - V(cmr) falls from 2.55 mV at the end of the overdrive by about half a period,
+   the phase-B loop's own decay. Before it, vhold was kicked by about 1 mV at the end of the overdrive, Cn - Cn'
+   swung by -0.13 and then +0.22 mV, and the null amplifier's error that this left drove Cm back by 0.16 to 0.3
+   a period in the first three periods. R2 at L=1000 gave 6 periods as well. Every overload row holds at the
+   corners (4 to 7 periods in the .ci/run) and at the crossings (4 to 9 periods, the 9 at the lower rail at
+   ss, 1.7 V, 85 C with res and cap high, where the design before the filter also took 9).
+
 Overload
 --------
 
@@ -619,6 +671,13 @@ End of a run in the logic bench
    its last edge and at the next, because the edge counter and the check are both updated on the same rising
    edge. The closing checks now run once, on the first edge at which the count is reached.
 
+Benches that drive nout from vhold
+   With vhold behind R2 the DC sweep of the correction bench found a false solution at its first point at
+   ff_hot, with vhold at -0.60 V and Cm at -0.75 V, and read a correction range of 0.45 mV (make blocks). The
+   bench drives nout from an E source on vhold, which closes a loop through the junctions of the hold switches
+   that the 2 MOhm of R2 can no longer hold. The block benches that drive nout from vhold, and the benches that
+   include bias_reference.spice, now hold the bypass on, and the range is 24.7 mV at ff_hot again.
+
 Noise analysis
    .meas does not work on .noise results in ngspice 45, and KLU returns no noise vectors, so the noise bench
    reads the spectrum vectors with the default solver.
@@ -732,6 +791,10 @@ CPU time
    decay and the documents had changed, gave the same figures in 9 min 29 s and 34 CPU-min. The overload bench
    took 56 s of CPU at ss_cold (signoff sim overload, one run).
 
+   The clean-clone .ci/run with the filtered vhold, on an otherwise idle machine with an empty HOME, took
+   33 min 42 s of wall time and 151 CPU-min (/usr/bin/time), over the 30 min that CI aims at and under the
+   200 CPU-min of the budget. The amplifier's rows took 1123 s and its five planted faults 657 s of it.
+
 Block benches and crossings
 ---------------------------
 
@@ -760,32 +823,42 @@ most and the final error reached by cycle 5. Every device kept its margin (core 
 above the line at the least), the dead time was 74 to 135 ns, S1 had 5.6 kOhm at most, Ron C was 0.54 us at most
 for S2 (W=0.5), and the feedback network's noise was 4.8 nV/rtHz at most.
 
+After the filtered vhold, make blocks met all 118 rows at the three corners once the benches that drive nout
+from vhold kept the bypass on (correction_range read 0.45 mV at ff_hot before, see Benches that drive nout from
+vhold). az_bias draws 49.8 uA at tt against 60 uA, the correction range is 17.8 mV at ss_cold and 24.7 mV at
+ff_hot, and the block rows of az_bias keep their margins. make crossings met every row: the follower 5.89 to 8.86
+MHz and 69.3 to 87.0 deg, the open-loop gain 111.7 to 119.9 dB, the null loop 89.5 deg or more, the noise
+estimate 35.1 to 47.7 nV/rtHz with sampled terms of 28.7 to 39.9 nV/rtHz, the function bench 0.01 to 0.12 uV
+with a vhold dip of 0.18 mV at most and every channel settled from cycle 1, the overload benches 4 to 7 periods at
+the upper rail and 5 to 9 at the lower, and every device margin (core 24.4 mV, null amplifier 10.4 mV above the
+line at the least). make overload recovered from forty clipped periods in 4, 7 and 5 periods at tt, ss_cold and
+ff_hot with no frozen phase at full scale. make mismatch, make tolerance and make ratio were not rerun.
+
 Model runs
 ----------
 
 The convergence command of the last clean-clone .ci/run (az_core drawn and extracted, the other blocks
-schematic, with az_clip, the freeze and Gear integration) gave these figures. Residuals are the mean error of
-cycle 50 after 10 mV injected. dV_cm is taken with the null amplifier driving nout (Injection on Cm). The model's
-parameters came out as in the run before az_clip. The transistors' residual rose by 0.6 to 1.2 uV against that
-run, which was not traced to its cause, and the largest per-cycle gap changed because the model now clips the
-output over the first cycles, which the 10 mV start drives to the rail.
+schematic, with az_clip, the freeze, Gear integration and the filtered vhold) gave these figures. Residuals are
+the mean error of cycle 50 after 10 mV injected. dV_cm is taken with the null amplifier driving nout (Injection
+on Cm). The model's parameters came out within 0.005 of each ratio and decay, and within 0.01 uV of each step,
+of the run before the filter, and the agreement moved by 0.05 uV at most.
 
 ========================= ========= ========= =========
 Figure                    tt        ss_cold   ff_hot
 ========================= ========= ========= =========
-residual, transistors     15.03 uV  14.54 uV  14.82 uV
-residual, model           13.18 uV  13.41 uV  12.68 uV
-agreement                 1.86 uV   1.13 uV   2.14 uV
-largest per-cycle gap     545 uV    946 uV    689 uV
+residual, transistors     15.02 uV  14.51 uV  14.83 uV
+residual, model           13.21 uV  13.43 uV  12.74 uV
+agreement                 1.81 uV   1.09 uV   2.10 uV
+largest per-cycle gap     549 uV    922 uV    738 uV
 alpha_m                   5.181     5.478     4.582
-alpha_n                   8.348     9.164     7.217
+alpha_n                   8.348     9.163     7.216
 null gain at vhold        81.6 dB   83.6 dB   79.4 dB
 null gain at vhold-100 mV 81.5 dB   82.4 dB   79.9 dB
 dV_cm                     -0.71 uV  -0.38 uV  -1.16 uV
 dV_cn                     -1.02 uV  -0.59 uV  -1.61 uV
-share_m                   3.80e-4   3.55e-4   4.14e-4
-share_n                   6.03e-4   5.60e-4   6.61e-4
-decay_a                   0.493     0.512     0.443
+share_m                   3.79e-4   3.54e-4   4.13e-4
+share_n                   6.02e-4   5.59e-4   6.60e-4
+decay_a                   0.497     0.515     0.448
 decay_b                   0.538     0.604     0.469
 ========================= ========= ========= =========
 

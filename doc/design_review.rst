@@ -213,7 +213,7 @@ X1 and X3). Each fix is in the architecture.
        is drawn.
      - high
      - Second rework of the null amplifier (dumps take nine tenths of the signal, larger pair), K 1.50 to 1.65;
-       the null amplifier's white level is taken on Cn, where S2's own noise does not reach.
+       the null path's white level is taken on each held difference (W10).
      - row noise_margin, at most 51 nV/rtHz at every corner; noise at the crossings in make crossings.
    * - W5
      - The follower's phase margin was 58.0 deg at ff_hot and 55.7 deg at ss, 1.7 V, -40 C with res and cap
@@ -251,6 +251,12 @@ X1 and X3). Each fix is in the architecture.
        corner.
      - make tolerance (the offset bench at reltol 1e-4 and 1e-5 at tt, ss_cold and ff_hot), recorded in the
        design notes.
+   * - W10
+     - S2' and S3' sampled vhold's noise onto the dummies, and the estimate on the held differences was 103 to
+       123 nV/rtHz.
+     - high
+     - vhold filtered by 2 MOhm of res_high_po, bypassed during preset.
+     - row sampled_noise, also in make crossings.
 
 Overload recovery
 -----------------

@@ -35,7 +35,7 @@ first, and drops it after 64 successive clipped edges.
                     +---------------+
  clk, en --> az_clockgen --> p1 p1b p2 p2b (to every switch)
  clip, arm -> az_clockgen: p2 held low while both are high, until a phase A with either low
- preset ---> hold nodes tied to vhold until the loops start
+ preset ---> hold nodes tied to vhold, its filter bypassed, until the loops start
  ibias ----> az_bias ------> vbp vbpc vbn vbnc vhold (to every stage)
  o1 -------> az_clip ------> clip (out at either rail)
 ```
@@ -50,33 +50,35 @@ doc/datasheet.rst has the same figures with the curves, and the 30-sample distri
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.05 to 0.98 uV | 0.07 to 0.85 uV | 0.08 to 0.91 uV |
-| offset with no mismatch sample, signed | within 1 uV (project row) | +0.099 uV | +0.121 uV | -0.051 uV |
-| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.094 uV | 0.112 uV | 0.052 uV |
+| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.10 to 0.35 uV | 0.10 to 0.37 uV | 0.06 to 0.48 uV |
+| offset with no mismatch sample, signed | within 1 uV (project row) | +0.110 uV | +0.129 uV | -0.033 uV |
+| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.105 uV | 0.119 uV | 0.035 uV |
 | open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 116.4 dB | 119.9 dB | 111.7 dB |
-| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz (budget 5 MHz) | 7.24 MHz | 10.32 MHz | 6.27 MHz |
+| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz (budget 5 MHz) | 7.23 MHz | 10.32 MHz | 6.27 MHz |
 | follower phase margin | at least 55 deg (budget 60 deg) | 78.9 deg | 80.4 deg | 71.0 deg |
-| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz (budget 51) | 39.1 | 32.5 | 48.6 |
-| supply current, clock running | at most 1.1 mA at tt | 0.404 mA | | |
+| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz (budget 51) | 39.4 | 32.7 | 48.9 |
+| both sampled terms of that estimate, on the held differences | at most 43 nV/rtHz (project row) | 31.7 | 25.6 | 41.1 |
+| supply current, clock running | at most 1.1 mA at tt | 0.413 mA | | |
 | phase margin of the null amplifier's own loop | at least 55 deg | 89.6 deg | 89.7 deg | 89.5 deg |
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
-| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 1.86 uV | 1.13 uV | 2.14 uV |
-| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.41 uV | 0.39 uV | 0.42 uV |
-| vhold dip from the first phase on | at most 20 mV (project row) | 0.12 mV | 0.06 mV | 0.13 mV |
-| offset before nulling, preset high, same samples | within 5 mV (project row) | 1 to 355 uV | 6 to 348 uV | -7 to 366 uV |
+| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 1.81 uV | 1.09 uV | 2.10 uV |
+| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.41 uV | 0.39 uV | 0.36 uV |
+| vhold dip from the first phase on | at most 20 mV (project row) | 0.07 mV | 0.07 mV | 0.07 mV |
+| offset before nulling, preset high, same samples | within 5 mV (project row) | -516 to 340 uV | -505 to 326 uV | -536 to 365 uV |
 | decay of the phase-B loop a phase | at most 0.6 (project row) | 0.538 | 0.604, unmet | 0.469 |
-| periods to recover from five periods clipped at the upper rail, five samples | at most 10 (project row) | 2 to 3 | 7 to 8 | 3 to 4 |
+| periods to recover from five periods clipped at the upper rail, five samples | at most 10 (project row) | 4 to 5 | 6 to 7 | 5 |
 | periods to recover from five periods clipped at the lower rail | at most 10 (project row) | 7 | 7 | 7 |
 | frozen phases B at the full-scale signal, either rail | none (project rows) | 0 | 0 | 0 |
 | offset after 50 cycles from 15 mV injected, clipped start, sequenced | at most 100 uV (project row) | | 29.6 uV | |
-| rise of arm after the first fall of clip in that run | at least 0 (project row) | | 75.7 us | |
+| rise of arm after the first fall of clip in that run | at least 0 (project row) | | 75.6 us | |
 | margin of the clip levels outside the 1% swing, upper and lower rail | at least 0 (project rows) | 14.7, 23.8 mV | 5.4, 17.6 mV | 39.6, 33.8 mV |
-| margin of the clipped output beyond the clip levels, upper and lower rail | at least 0 (project rows) | 6.2, 7.3 mV | 5.8, 5.3 mV | 6.9, 9.5 mV |
+| margin of the clipped output beyond the clip levels, upper and lower rail | at least 0 (project rows) | 6.2, 7.3 mV | 5.8, 5.3 mV | 6.9, 9.4 mV |
 
 The follower keeps 5.89 MHz and 85.0 deg at ss, 1.7 V and 85 C with res and cap high, and 6.19 MHz and 70.2 deg
 at ff, 1.7 V and 85 C, crossings that no locked corner reaches (same run). The noise figure is an estimate,
-because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null amplifier's
-sampled noise folded by the noise bandwidths of both nulling loops over the clock rate. The sequencer's logic
+because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null path's
+sampled noise. That is taken on the held difference that each auxiliary pair sees (Cn - Cn' in phase A, Cm - Cm'
+in phase B) and folded by the noise bandwidth of its nulling loop over the clock rate. The sequencer's logic
 bench and reset test give no failed check and no unknown output, and the routed sequencer has 46.9 ns of setup
 and 0.84 ns of hold slack at the slow corner and 48.7 ns and 0.100 ns at the fast corner with a 5% derate, with
 no routing violation. The drawn core has no DRC error, matches its schematic, and holds 0.019 fF between p2 and
@@ -84,10 +86,10 @@ nout. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF 
 whose one open item is a project row listed in signoff/pending: the phase-B loop decays by 0.604 a phase at
 ss_cold against the 0.6 of the budget, out of reach by four recorded attempts (doc/attempts). While out is
 clipped and the sequencer has armed it, the phase-B loop is frozen, and the channel comes back within 10 uV of
-its error before the overload in 2 to 8 periods. The mismatch samples of this run differ from those of earlier
-runs, because the new cells draw mismatch too. Outside CI, `make overload` recovered from forty clipped periods
-in 3, 8 and 3 periods at tt, ss_cold and ff_hot with no frozen phase at full scale, and the overload benches at
-the four crossings of `make crossings` recovered in 4 to 8 periods, both with Gear integration (design notes).
+its error before the overload in 4 to 7 periods. The mismatch samples of this run differ from those of earlier
+runs, because az_bias now draws two more devices. Outside CI, `make overload` recovered from forty clipped periods
+in 4, 7 and 5 periods at tt, ss_cold and ff_hot with no frozen phase at full scale, and the overload benches at
+the four crossings of `make crossings` recovered in 4 to 9 periods, both with Gear integration (design notes).
 `make mismatch` and `make tolerance` were last run on the design before the clip detector, with trapezoidal
 integration: a nulled mean of 0.00 to 0.14 uV and a worst sample of 1.60 uV over 30 samples at each corner, and
 a move of 0.005 uV at most in the offset with no mismatch sample when reltol is tightened tenfold.
@@ -102,7 +104,7 @@ a move of 0.005 uV at most in the offset with no mismatch sample when reltol is 
 | ibias | input | 10 uA bias reference, sunk from the pin |
 | clk | input | 50 kHz nulling clock, phase A while high |
 | en | input | high lets the phases run; low holds both loops, every hold switch open |
-| preset | input | high from power-up until the loops start: the four hold nodes are tied to vhold; low before en rises |
+| preset | input | high from power-up until the loops start: the four hold nodes are tied to vhold, whose filter is bypassed; low before en rises |
 | clip | output | high while out is clipped at either rail, a CMOS level |
 | arm | input | high lets a clip freeze the phase-B loop; low at reset and after a timeout |
 
