@@ -350,5 +350,5 @@ after 50 nulling cycles (same run). A hold stops the phases after a whole phase 
 stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim). After an
 overload of the output the frozen phase-B loop keeps the nulled offset, and the channel is back within 10 uV of
 its earlier error 4 to 7 periods after the overdrive (overload benches, same run), or 4 to 7 periods after forty
-clipped periods (make overload). A reset of az_sequencer restarts it from preset as at power-up, which was not
+clipped periods (make overload, core extracted). A reset of az_sequencer restarts it from preset as at power-up, which was not
 run after an overload.

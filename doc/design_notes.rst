@@ -200,7 +200,7 @@ Per-phase decay at ss_cold
 Noise of vhold on the dummies
    S2' and S3' sample vhold onto Cn' and Cm' every period. vhold came straight from the M13/M14 stack of
    az_bias, about 500 nV/rtHz at 10 kHz and 130 nV/rtHz at 100 kHz with Cn' on it at tt (.noise of a copy of
-   the noise bench). The nulling loops follow vhold only within their noise bandwidths of 16 to 24 kHz, so the
+   the noise bench, blocks from their schematics). The nulling loops follow vhold only within their noise bandwidths of 16 to 24 kHz, so the
    rest stays on each dummy when its switch opens, and the auxiliary pair takes it as a correction error. The
    noise bench had taken the null amplifier's white floor on V(cn) alone, where Cn follows Cn' and the dummy's
    noise cancels, and gave 39.1, 32.5 and 48.6 nV/rtHz at tt, ss_cold and ff_hot. It now takes the null path
@@ -208,11 +208,12 @@ Noise of vhold on the dummies
    the null amplifier's input by a source between S1 and the null amplifier. On the old az_bias the floors
    were then 62.8 and 94.1 nV/rtHz at tt and the estimate 103.3, 84.5 and 122.8 nV/rtHz (noise, core
    extracted). With S2' and S3' fed from an ideal source at vhold's level the same floors were 26.2 and 29.0
-   nV/rtHz (a copy of the bench at tt).
+   nV/rtHz (a copy of the bench at tt, core extracted).
 
-   The vhold port of az_bias is now fed through R2, a res_high_po of W=0.35 and L=2000 (1.99 MOhm at tt),
+   The vhold port of az_bias is now fed through R2, a res_high_po of W=0.35 and L=2000 (1.99 MOhm at tt, operating point of the resistor alone),
    with the 7.2 pF of decoupling on the port. With a dummy on vhold the corner is near 1 kHz. Copies with
-   L=1000 and L=3000 gave phase-B floors of 32.0 and 31.4 nV/rtHz at ff_hot. M15, a minimum nfet on preset,
+   L=1000 and L=3000 gave phase-B floors of 32.0 and 31.4 nV/rtHz at ff_hot (copies of the bench, core
+   extracted). M15, a minimum nfet on preset,
    bypasses R2 while preset is high, because R2 alone would take about 0.7 ms to charge the 345 pF of holds
    from power-up. S2' and S3' draw and return the same channel charge over a period, so R2 carries no DC
    current and vhold keeps its level. The floors are now 25.3 and 25.9 nV/rtHz at tt, and the estimate is
@@ -673,10 +674,17 @@ End of a run in the logic bench
 
 Benches that drive nout from vhold
    With vhold behind R2 the DC sweep of the correction bench found a false solution at its first point at
-   ff_hot, with vhold at -0.60 V and Cm at -0.75 V, and read a correction range of 0.45 mV (make blocks). The
+   ff_hot, with vhold at -0.60 V and Cm at -0.75 V, and read a correction range of 0.45 mV (make blocks, schematic). The
    bench drives nout from an E source on vhold, which closes a loop through the junctions of the hold switches
    that the 2 MOhm of R2 can no longer hold. The block benches that drive nout from vhold, and the benches that
-   include bias_reference.spice, now hold the bypass on, and the range is 24.7 mV at ff_hot again.
+   include bias_reference.spice, now hold the bypass on, and the range is 24.7 mV at ff_hot again (correction,
+   schematic).
+
+Figures that the sign-off takes for another unit
+   With vhold filtered, the difference of the two phase means fell to 0.002 uV at tt, and bias_start's start
+   error to 0.024 mV, and signoff sim reported the rows as not measured, taking the figures for values in the
+   wrong unit (function at tt, schematic blocks and the core extracted; bias_start, schematic). The benches print
+   them in the units that their names give, and the configurations now say so with as_printed.
 
 Noise analysis
    .meas does not work on .noise results in ngspice 45, and KLU returns no noise vectors, so the noise bench
@@ -823,16 +831,17 @@ most and the final error reached by cycle 5. Every device kept its margin (core 
 above the line at the least), the dead time was 74 to 135 ns, S1 had 5.6 kOhm at most, Ron C was 0.54 us at most
 for S2 (W=0.5), and the feedback network's noise was 4.8 nV/rtHz at most.
 
-After the filtered vhold, make blocks met all 118 rows at the three corners once the benches that drive nout
+After the filtered vhold, make blocks met all 118 rows at the three corners on the schematics once the benches that drive nout
 from vhold kept the bypass on (correction_range read 0.45 mV at ff_hot before, see Benches that drive nout from
-vhold). az_bias draws 49.8 uA at tt against 60 uA, the correction range is 17.8 mV at ss_cold and 24.7 mV at
-ff_hot, and the block rows of az_bias keep their margins. make crossings met every row: the follower 5.89 to 8.86
+vhold). az_bias draws 49.8 uA at tt (supply) against 60 uA, the correction range is 17.8 mV at ss_cold and 24.7 mV at
+ff_hot, and the block rows of az_bias keep their margins. make crossings met every row, with the core extracted in the amplifier's benches and the block benches on
+the schematics: the follower 5.89 to 8.86
 MHz and 69.3 to 87.0 deg, the open-loop gain 111.7 to 119.9 dB, the null loop 89.5 deg or more, the noise
 estimate 35.1 to 47.7 nV/rtHz with sampled terms of 28.7 to 39.9 nV/rtHz, the function bench 0.01 to 0.12 uV
 with a vhold dip of 0.18 mV at most and every channel settled from cycle 1, the overload benches 4 to 7 periods at
 the upper rail and 5 to 9 at the lower, and every device margin (core 24.4 mV, null amplifier 10.4 mV above the
-line at the least). make overload recovered from forty clipped periods in 4, 7 and 5 periods at tt, ss_cold and
-ff_hot with no frozen phase at full scale. make mismatch, make tolerance and make ratio were not rerun.
+line at the least). make overload (core extracted) recovered from forty clipped periods in 4, 7 and 5 periods at tt,
+ss_cold and ff_hot with no frozen phase at full scale. make mismatch, make tolerance and make ratio were not rerun.
 
 Model runs
 ----------

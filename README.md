@@ -89,7 +89,8 @@ clipped and the sequencer has armed it, the phase-B loop is frozen, and the chan
 its error before the overload in 4 to 7 periods. The mismatch samples of this run differ from those of earlier
 runs, because az_bias now draws two more devices. Outside CI, `make overload` recovered from forty clipped periods
 in 4, 7 and 5 periods at tt, ss_cold and ff_hot with no frozen phase at full scale, and the overload benches at
-the four crossings of `make crossings` recovered in 4 to 9 periods, both with Gear integration (design notes).
+the four crossings of `make crossings` recovered in 4 to 9 periods, both with the core extracted and Gear
+integration (design notes).
 `make mismatch` and `make tolerance` were last run on the design before the clip detector, with trapezoidal
 integration: a nulled mean of 0.00 to 0.14 uV and a worst sample of 1.60 uV over 30 samples at each corner, and
 a move of 0.005 uV at most in the offset with no mismatch sample when reltol is tightened tenfold.
