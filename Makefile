@@ -104,7 +104,7 @@ blocks: netlists
 	signoff sim blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 6 --out build/blocks
 
 # once outside CI; the figures are recorded in doc/design_notes.rst
-CROSSINGS := ss_cold_low,ff_low_supply_hot,ff_hot_high,ss_hot_high
+CROSSINGS := ss_cold_low,ff_low_supply_hot,ff_hot_high,ff_cold_low,ss_hot_high
 
 crossings: netlists layout extracted logic
 	signoff sim crossings/crossings.toml follower open_loop null_loop noise function overload overload_low swing \

@@ -1,28 +1,27 @@
-unity-gain follower into 10 pF and 10 kOhm, loop broken for ac at the inverting input
+unity-gain follower fed from the 5 kOhm bridge into 10 pF and 10 kOhm, loop gain by double injection at out and inn
 .include spice/az_opamp.spice
 
 .include benches/held.spice
-vinput inp vref dc 0
+
+* bridge, 5 kOhm, referred to vref
+vbridge bridge vref dc 0
+rbridge bridge inp 5k
+
+* load, returned to vref
 rload out vref 10k
 cload out vref 10p
 
-* break
-lbreak out inn 1g
-cbreak inn probe 1
-vprobe probe vref dc 0 ac 1
+* out tied to inn through the injection: vinject in series and iinject into the junction, with vsense carrying
+* the current into inn, so that inn's own capacitance stays on out; both are zero at DC, so the operating point
+* is the closed follower's
+vinject out junction dc 0 ac 0
+vsense junction inn dc 0
+iinject 0 junction dc 0 ac 0
 
-.control
-op
-ac dec 50 10 1g
-let loop = -v(out)/v(inn)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-wrdata follower_loop.txt loop_db loop_phase
-meas ac crossover when loop_db=0
-meas ac phase_at find loop_phase at=crossover
-let ugbw_mhz = crossover/1e6
-let pm_deg = 180 + phase_at
-echo "ugbw_mhz = $&ugbw_mhz"
-echo "pm_deg = $&pm_deg"
-.endc
+* the phase levels that benches/follower_loop.spice checks in each state
+ephase_a phase_a 0 xamp.p1 0 1
+ephase_b phase_b 0 xamp.p2 0 1
+ephase_bm phase_bm 0 xamp.p2m 0 1
+
+.include benches/follower_loop.spice
 .end

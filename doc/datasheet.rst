@@ -102,30 +102,36 @@ The figures come from `signoff run signoff/az_opamp.toml` in the last `.ci/run`,
 az_core is simulated drawn and extracted with its capacitance, and the other blocks from their schematics. Min and
 Max are taken over the three corners, and over the five fixed-seed mismatch samples of each corner where a row has
 samples. Typ is tt, or the mean of the magnitudes of its five samples. The channel is the gain of 100 with a
-5 kOhm bridge source and a load of 10 pF in parallel with 10 kOhm.
+5 kOhm bridge source and a load of 10 pF in parallel with 10 kOhm. The follower is fed from the same 5 kOhm
+bridge into the same load, and its loop gain is taken by double injection at the junction of out and inn, so that
+inn's input capacitance stays on out, in the hold state, in phase A and in phase B; each figure is the least of the
+three states. The least bandwidth is in phase B at every corner, and the least margin in hold and phase A at tt
+and ss_cold and in phase B at ff_hot.
 
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Input offset after 50 cycles, five samples a corner      0.06 uV     0.23 uV     0.48 uV     100 uV max
-Input offset with no mismatch sample, signed             -0.033 uV   +0.110 uV   +0.129 uV   +-1 uV
-Channel error, 5 mV bridge signal, with az_sequencer     0.035 uV    0.105 uV    0.119 uV    100 uV max
-Open-loop DC gain, null loop held, 10 kOhm               111.7 dB    116.4 dB    119.9 dB    85 dB min
-Unity-gain bandwidth, follower, 10 pF and 10 kOhm        6.27 MHz    7.23 MHz    10.32 MHz   4 MHz min
-Phase margin, same follower                              71.0 deg    78.9 deg    80.4 deg    55 deg min
-Input-referred noise at 10 kHz, estimate (nV/rtHz)       32.7        39.4        48.9        60 max
+Input offset after 50 cycles, five samples a corner      0.61 uV     0.97 uV     1.21 uV     100 uV max
+Input offset with no mismatch sample, signed             -0.068 uV   +0.094 uV   +0.116 uV   +-1 uV
+Channel error, 5 mV bridge signal, with az_sequencer     0.069 uV    0.089 uV    0.107 uV    100 uV max
+Open-loop DC gain, null loop held, 10 kOhm               111.4 dB    116.1 dB    119.6 dB    85 dB min
+Unity-gain bandwidth, follower, worst state              5.76 MHz    6.38 MHz    8.14 MHz    4 MHz min
+Phase margin, same follower, worst state                 66.4 deg    73.9 deg    77.0 deg    55 deg min
+Input-referred noise at 10 kHz, estimate (nV/rtHz)       34.6        41.1        50.4        60 max
 Supply current, clock running                                        0.413 mA                1.1 mA max
 Phase margin of the null amplifier's own loop            89.5 deg    89.6 deg    89.7 deg    55 deg min
 Overshoot while nulling 10 mV                            0%          0%          0%          10% max
-Model against transistors, residual from 10 mV           1.09 uV     1.81 uV     2.10 uV     30 uV max
+Model against transistors, residual from 10 mV           0.91 uV     1.63 uV     1.88 uV     30 uV max
 =======================================================  ==========  ==========  ==========  ==============
 
-The five samples of each corner lie between -0.48 and +0.37 uV after nulling. The transistors leave 15.0, 14.5 and
-14.8 uV after nulling an injected 10 mV at tt, ss_cold and ff_hot, because the null output must then hold Cm about
-50 mV from vhold, and the model leaves 13.2, 13.4 and 12.7 uV. The project holds the follower to a budget of
+The five samples of each corner lie between +0.61 and +1.21 uV after nulling. The transistors leave 14.9, 14.2 and
+14.7 uV after nulling an injected 10 mV at tt, ss_cold and ff_hot, because the null output must then hold Cm about
+50 mV from vhold, and the model leaves 13.3, 13.3 and 12.9 uV. The project holds the follower to a budget of
 5 MHz and 60 deg at every corner, which leaves room for the wiring of the blocks still to be drawn. At ss, 1.7 V
-and 85 C with resistors and capacitors high the follower keeps 5.89 MHz and 85.0 deg, and at ff, 1.7 V and 85 C
-with resistors and capacitors low 6.19 MHz and 70.2 deg (project rows at those crossings, same run). In the drawn core p2 couples 0.019 fF into nout and preset
+and 85 C with resistors and capacitors high the follower keeps 5.64 MHz (phase B) and 79.6 deg (hold and phase
+A), at ff, 1.7 V and 85 C with resistors and capacitors low 5.68 MHz and 65.9 deg (both phase B), and at ff,
+1.9 V and -40 C with resistors and capacitors low 7.39 MHz (phase B) and 67.7 deg (hold and phase A) (project
+rows at those crossings, same run, 5 kOhm bridge source). In the drawn core p2 couples 0.019 fF into nout and preset
 none, and each clock line sees cm and cmr within 0.0021 fF (coupling rows of signoff/az_core.toml).
 
 Ripple, start-up and nulling
@@ -138,10 +144,10 @@ overload figures from the overload bench.
 =======================================================  ==========  ==========  ==========  ==============
 Parameter                                                Min         Typ         Max         Limit
 =======================================================  ==========  ==========  ==========  ==============
-Channel ripple over the last period, input-referred      0.36 uV     0.41 uV     0.41 uV     20 uV max
-Difference of the two phase means, channel               0.02 uV     0.02 uV     0.02 uV     5 uV max
-Offset ripple over the last period                       0.41 uV     0.50 uV     0.55 uV     20 uV max
-Difference of the two phase means, offset bench          0.01 uV     0.05 uV     0.07 uV     5 uV max
+Channel ripple over the last period, input-referred      0.70 uV     0.81 uV     0.81 uV     20 uV max
+Difference of the two phase means, channel               0.00 uV     0.00 uV     0.02 uV     5 uV max
+Offset ripple over the last period                       0.76 uV     0.99 uV     1.09 uV     20 uV max
+Difference of the two phase means, offset bench          0.01 uV     0.11 uV     0.23 uV     5 uV max
 Largest dip of vhold from the first phase on             0.07 mV     0.07 mV     0.07 mV     20 mV max
 First period within 10 uV of the final error             1           1           1           20 max
 Shortest phase pulse                                     9.87 us     9.90 us     9.92 us     9.5 us min
@@ -149,12 +155,12 @@ p1 and p2 pulses in the 50 nulling cycles                50          50         
 en from az_sequencer (us)                                110.004     110.004     110.004     110 to 110.05
 ready from az_sequencer (us)                             1110.0      1110.0      1110.0      1110 to 1110.05
 Decay of the phase-A loop a phase                        0.448       0.497       0.515       0.6 max
-Decay of the phase-B loop a phase                        0.469       0.538       0.604       0.6 max, unmet
-Periods to recover, five periods at the upper rail       4           4           7           10 max
-Periods to recover, five periods at the lower rail       7           7           7           10 max
+Decay of the phase-B loop a phase                        0.476       0.542       0.602       0.6 max, unmet
+Periods to recover, five periods at the upper rail       4           4 to 5      6           10 max
+Periods to recover, five periods at the lower rail       6           7           7           10 max
 Frozen phases B at the full-scale signal, either rail    0           0           0           none
-Offset after 50 cycles from 15 mV injected, sequenced                29.6 uV                 100 uV max
-Rise of arm after the first fall of clip, same run                   75.6 us                 0 min
+Offset after 50 cycles from 15 mV injected, sequenced                28.9 uV                 100 uV max
+Rise of arm after the first fall of clip, same run                   76.8 us                 0 min
 =======================================================  ==========  ==========  ==========  ==============
 
 The decays are those that the convergence command measures for a 1 mV step, in phase B from the loop settled on
@@ -188,15 +194,15 @@ In the overload benches the bridge steps from zero to the full-scale signal (7 m
 rail, the largest signals of the 1% swing at every corner and crossing) 3 us into the phase B of the sixth nulling
 period, then to 30 mV (or -30 mV) 3 us into the phase B of the 21st for five periods, and back to full scale. The
 figures of the table above come from the same run, the upper rail on the five mismatch samples of each corner.
-Before the freeze acted the null amplifier wound V(cm) - V(cmr) by 0.4 to 2.6 mV at the upper rail and -2.2 to
--3.0 mV at the lower one, and no phase B was frozen while the full-scale signal was held. At the three corners the
-levels of out at which clip rises and falls lie 5.4 to 39.6 mV beyond the edges of the 1% swing and 5.3 to 9.4 mV
+Before the freeze acted the null amplifier wound V(cm) - V(cmr) by 0.3 to 1.8 mV at the upper rail and -1.6 to
+-2.3 mV at the lower one, and no phase B was frozen while the full-scale signal was held. At the three corners the
+levels of out at which clip rises and falls lie 5.7 to 40.2 mV beyond the edges of the 1% swing and 5.3 to 9.4 mV
 inside the clipped output (swing bench, same run).
 
 .. figure:: overload.png
 
    out, clip, p2m and V(cm) - V(cmr) through five periods of 30 mV at the upper rail at tt, nominal (overload
-   bench, core extracted, Gear integration, on the design before the filtered vhold).
+   bench, core extracted, Gear integration, make plots).
 
 Noise estimate
 --------------
@@ -214,42 +220,42 @@ listed for reference. The terms below come from the same run (noise bench, core 
 ==========================  ==========  ==========  ==========  ==========
 Term                        tt          ss_cold     ff_hot      Unit
 ==========================  ==========  ==========  ==========  ==========
-vn_main                     23.4        20.3        26.4        nV/rtHz
-vn_held_a, floor            25.3        20.7        30.9        nV/rtHz
-vn_held_b, floor            25.9        21.2        31.5        nV/rtHz
-vn_held_a at 10 kHz         31.3        26.4        37.1        nV/rtHz
-vn_held_b at 10 kHz         38.7        33.0        45.2        nV/rtHz
-noise factor K              1.48        1.49        1.62
+vn_main                     26.3        23.3        29.2        nV/rtHz
+vn_held_a, floor            25.5        20.7        31.2        nV/rtHz
+vn_held_b, floor            26.1        21.3        31.8        nV/rtHz
+vn_held_a at 10 kHz         35.3        30.3        41.1        nV/rtHz
+vn_held_b at 10 kHz         43.7        37.9        50.1        nV/rtHz
+noise factor K              1.50        1.51        1.63
 NBW_A                       17.3        16.5        19.7        kHz
-NBW_B                       20.9        20.7        23.7        kHz
-sampled term, phase A       21.0        16.8        27.4        nV/rtHz
-sampled term, phase B       23.7        19.3        30.7        nV/rtHz
-total at 10 kHz             39.4        32.7        48.9        nV/rtHz
+NBW_B                       20.4        20.4        22.8        kHz
+sampled term, phase A       21.2        16.8        27.7        nV/rtHz
+sampled term, phase B       23.5        19.2        30.4        nV/rtHz
+total at 10 kHz             41.1        34.6        50.4        nV/rtHz
 ==========================  ==========  ==========  ==========  ==========
 
 The project holds the estimate to 51 nV/rtHz, 15% under the limit, and both sampled terms together to 43
-nV/rtHz. The four crossings of make crossings give 35.1 to 47.7 nV/rtHz (noise of crossings.toml, core extracted).
+nV/rtHz. The five crossings of make crossings give 36.8 to 49.4 nV/rtHz (noise of crossings.toml, core extracted).
 
 Offset distribution
 -------------------
 
 Outside CI, `make mismatch` runs the offset bench on 30 fixed-seed mismatch samples at each corner with the core
 extracted, and takes the raw offset of each sample from the same run before nulling, while preset holds both
-auxiliary pairs balanced. The table comes from its last run, on the design before the clip detector and the
-filtered vhold, whose first five samples were those of the sign-off run of that design.
+auxiliary pairs balanced. The table comes from its last run, on the design of the tables above, whose first five
+samples are those of the sign-off run.
 
 =============  ==========  ==========  ==========  ==========  ==========  ==========
 Corner         Nulled      Nulled      Nulled      Raw         Raw         Raw
                mean        sigma       worst       mean        sigma       worst
 =============  ==========  ==========  ==========  ==========  ==========  ==========
-tt             0.14 uV     0.61 uV     1.60 uV     34 uV       330 uV      744 uV
-ss_cold        0.14 uV     0.54 uV     1.40 uV     33 uV       321 uV      725 uV
-ff_hot         0.00 uV     0.65 uV     1.57 uV     35 uV       345 uV      783 uV
+tt             0.23 uV     1.15 uV     -2.28 uV    80 uV       391 uV      860 uV
+ss_cold        0.22 uV     0.99 uV     -1.95 uV    78 uV       381 uV      836 uV
+ff_hot         0.07 uV     1.24 uV     -2.63 uV    81 uV       409 uV      902 uV
 =============  ==========  ==========  ==========  ==========  ==========  ==========
 
-Nulling takes the sigma of the offset from about 330 uV to about 0.6 uV, with its mean within 0.15 uV of zero.
-Tightening reltol tenfold moves the offset with no mismatch sample by 0.005 uV at most (make tolerance), so the
-figures of this table are resolved to better than 0.01 uV.
+Nulling takes the sigma of the offset from about 390 uV to about 1.1 uV, with its mean within 0.25 uV of zero.
+Tightening reltol tenfold moves the offset with no mismatch sample by 0.0095 uV at most (make tolerance), so the
+figures of this table are resolved to about 0.01 uV.
 
 Optimum ratios
 --------------
@@ -261,22 +267,22 @@ benches (core extracted, raw offsets as three sigma of ten fixed-seed samples).
 ===============================  ==========  ==========  ==========
 Term                             tt          ss_cold     ff_hot
 ===============================  ==========  ==========  ==========
-alpha_m                          5.18        5.48        4.58
-alpha_n                          8.35        9.16        7.22
+alpha_m                          5.16        5.46        4.57
+alpha_n                          8.32        9.21        7.16
 null gain A_n at vhold           81.6 dB     83.6 dB     79.4 dB
-(a Vos,m + Vos,n)/A'_n           1.26 uV     1.03 uV     1.52 uV
+(a Vos,m + Vos,n)/A'_n           1.20 uV     0.99 uV     1.43 uV
 dVcn/alpha_n                     0.12 uV     0.06 uV     0.22 uV
 dVcm/(a alpha_n)                 0.14 uV     0.07 uV     0.25 uV
-predicted residual, chosen       1.52 uV     1.16 uV     1.99 uV
-optimum alpha_m                  2.84        2.36        3.16
-optimum alpha_n                  3.25        2.89        3.43
-predicted residual, optimum      1.13 uV     0.73 uV     1.67 uV
-three sigma of make mismatch     1.8 uV      1.6 uV      1.9 uV
+predicted residual, chosen       1.46 uV     1.13 uV     1.91 uV
+optimum alpha_m                  2.60        2.18        2.85
+optimum alpha_n                  3.58        3.14        3.82
+predicted residual, optimum      1.11 uV     0.73 uV     1.64 uV
+three sigma of make mismatch     3.4 uV      3.0 uV      3.7 uV
 ===============================  ==========  ==========  ==========
 
-The chosen ratios leave the optimum because an alpha_n near 3 would raise the sampled noise of phase A by about
-1.6 times and take the noise estimate past its budget, and an alpha_m near 3 would need an auxiliary pair almost
-twice as strong, against an auxiliary headroom of 3.9 mV at ss_cold. The optimum would gain 0.4 uV at most.
+The chosen ratios leave the optimum because an alpha_n near 3.5 would raise the sampled noise of phase A by about
+1.5 times and take the noise estimate past its budget, and an alpha_m near 2.5 would need an auxiliary pair about
+twice as strong, against an auxiliary headroom of 4.9 mV at ss_cold. The optimum would gain 0.4 uV at most.
 
 Sign-off and planted faults
 ---------------------------
@@ -303,15 +309,12 @@ Typical curves
 --------------
 
 The curves come from `make plots` (signoff sim of signoff/az_opamp.toml, core extracted, the other blocks
-schematic) and `make plot`, outside CI. None was redrawn for the filtered vhold of the tables, because make plots
-also needs the 30 samples of make mismatch, which were not rerun. The overload curve comes from the design just
-before it, and the others from the design before the clip detector and the freeze, with trapezoidal
-integration. The terms printed on the noise curve are those of the estimate as it was then taken, on Cn alone.
+schematic, Gear integration) and `make plot`, outside CI, on the design of the tables above.
 
 .. figure:: follower_loop.png
 
-   Loop gain and phase of the unity-gain follower into 10 pF and 10 kOhm at tt, ss_cold and ff_hot (follower
-   bench).
+   Loop gain and phase of the unity-gain follower in phase B, fed from the 5 kOhm bridge into 10 pF and 10 kOhm,
+   at tt, ss_cold and ff_hot (follower bench, double injection at out and inn).
 
 .. figure:: convergence.png
 
@@ -335,7 +338,7 @@ integration. The terms printed on the noise curve are those of the estimate as i
 
 .. figure:: az_core_layout.png
 
-   The drawn core az_core (573.5 x 364.5 um): the array of 112 hold units with its dummy ring in the south, the
+   The drawn core az_core (573.5 x 353.7 um): the array of 112 hold units with its dummy ring in the south, the
    switches, the auxiliary pair, the primary pair and the folded cascode to the north (make plot).
 
 Application notes
@@ -349,6 +352,6 @@ bench of the last .ci/run). The channel is within 10 uV of its final error from 
 after 50 nulling cycles (same run). A hold stops the phases after a whole phase B and resumes with phase A, so the
 stored corrections are kept (hold_resume in make blocks, schematic, with the sequencer in d_cosim). After an
 overload of the output the frozen phase-B loop keeps the nulled offset, and the channel is back within 10 uV of
-its earlier error 4 to 7 periods after the overdrive (overload benches, same run), or 4 to 7 periods after forty
+its earlier error 4 to 7 periods after the overdrive (overload benches, same run), or 4 to 6 periods after forty
 clipped periods (make overload, core extracted). A reset of az_sequencer restarts it from preset as at power-up, which was not
 run after an overload.

@@ -13,7 +13,7 @@ Main path
 Noise of the main path
    The first cut gave 75 nV/rtHz at 10 kHz at tt (main_noise). The 1/f noise of the W=3, L=2 mirror devices dominated,
    about 47 nV/rtHz each. The mirror devices became W=16, L=8, the pair current rose to 20 uA with a larger
-   pair (W=320, L=6), and the folding sources were stacked. The noise bench then gave 24 nV/rtHz for the
+   pair (W=320, L=6, since W=220.8, L=4.15, see Follower with the bridge source), and the folding sources were stacked. The noise bench then gave 24 nV/rtHz for the
    main path at tt (main_noise; the whole-amplifier noise bench gives 24.1).
 
 Phase margin with stacked folding sources
@@ -22,10 +22,11 @@ Phase margin with stacked folding sources
    and the cascodes carry 5.3 to 6.6 uA over the corners.
 
 Nulling resistor
-   With Rz near 0.7 kOhm the follower's margin was 56 deg at ff_hot. Rz is now about 1.6 kOhm, which puts the
+   With Rz near 0.7 kOhm the follower's margin was 56 deg at ff_hot. Rz then became about 1.6 kOhm, which put the
    left-half-plane zero near 12 MHz and gave 60 to 77 deg over the corners and crossings on the schematic
    (follower, in the CI sign-off run and in make crossings of that design). Drawing the core took that margin
-   down again (see Phase margin with res and cap low).
+   down again (see Phase margin with res and cap low). Rz is L=11.5 since, 1.38 times the resistance of L=8
+   (operating point of each resistor alone at tt; see Follower with the bridge source).
 
 Phase margin with res and cap low
    With five Miller units, Rz of W=1.41, L=6 and the output stage at 300 uA, the follower gave 58.0 deg at ff_hot
@@ -33,12 +34,50 @@ Phase margin with res and cap low
    budget. There the low MIM capacitance puts the crossover nearest the non-dominant poles. A longer Rz alone
    helps those corners but raises the loop gain above the zero, gm1 (Rz - 1/gm2), which is highest at ss_cold.
    With Rz L=9 and 76 source units the crossover at ss_cold moved out onto that shelf and the margin fell to
-   55.8 deg (trial on the same netlists). Cc is now six units and Rz L=8. The smaller M1 (W=100, L=0.5) and fifty
+   55.8 deg (trial on the same netlists). Cc became six units and Rz L=8 (five units and Rz L=11.5 since,
+   see Follower with the bridge source). The smaller M1 (W=100, L=0.5) and fifty
    source units (250 uA) lower gm2, which lowers the shelf, and M1 loads o1 less. The follower gives 69.5 to
    87.2 deg and 5.90 to 10.37 MHz over the three corners and four crossings (signoff sim follower, core extracted,
    before the rework of the null amplifier), and the gain margin at ss_cold rose from 6.8 to 7.3 dB (read from
    the follower's loop data). The output stage keeps 28.0 dB of gain and an output pole 8.85 times the
    unity-gain frequency at ff_hot (output_stage_gain and output_pole, make blocks benches, schematic).
+
+Follower with the bridge source
+   The follower bench drove inp from an ideal source, broke the loop with an inductor at inn, which drove inn
+   from an ideal source and so left inn's gate capacitance off out, and ran the hold state only. It now feeds
+   inp from the 5 kOhm bridge, takes the loop gain by double injection (Middlebrook) at the junction of out and
+   inn, and runs hold, phase A and phase B. On the design before the change it gave 4.69 MHz and 53.2 deg at
+   ff_hot in hold and phase A and 3.95 MHz in phase B, 4.65 MHz and 52.5 deg in hold and 3.91 MHz in phase B at
+   ff, 1.7 V, 85 C, and 3.50 MHz in phase B at ss, 1.7 V, 85 C with res and cap high (signoff sim follower at
+   tt, ss_cold and ff_hot with the rows' crossings, core extracted). M1 and M2 (W=320, L=6) each held about
+   7.7 pF from gate to source, which puts half of it across inp and inn; with 5 kOhm at inp the differential
+   drive falls with a pole near 1/(pi x 5 kOhm x Cgs), about 8 MHz, beside the crossover. In phase B, S1 adds
+   the null pair (W=400, L=4) across the inputs in the same way. A null pair of W=20, L=1 on trial brought
+   phase B at ss, 1.7 V, 85 C within 1% of hold, so the rest of the phase-B loss is the null pair's.
+   1. M1 and M2 at W=240, L=3 (64 fingers, 2.7 times less gate) and the null pair at W=400, L=1: every locked
+      follower row was met, but phase B at ss, 1.7 V, 85 C gave 4.62 MHz against the 5 MHz budget (follower,
+      core extracted). The shorter pairs, deeper in weak inversion, took alpha_m to 5.73 and gm,null to
+      47.2 uS at ss_cold and the null correction range down to 4.90 mV (make blocks, schematic).
+   2. The same pairs with five Miller units and Rz L=9.6, the zero kept with Cc: phase B at that crossing gave
+      5.60 MHz and the least margin was 65.4 deg at ff, 1.7 V, 85 C (trial on the same netlists), but the block
+      rows of the first attempt were still missed.
+   3. Each pair at its former W/L with less area: M1 and M2 at W=220.8, L=4.15 (48 fingers, 2.1 times less
+      gate), the null pair at W=300, L=2 (2.7 times less), five Miller units and Rz L=11.5, whose zero sits a
+      little lower than before. Rz L=13 moved the crossover at ss_cold out onto the shelf above the zero
+      (11.1 MHz in hold against 9.7) and was not taken (trial on the same netlists). The follower now gives
+      5.64 to 9.74 MHz and 65.9 to 84.8 deg over the three corners and the crossings of the rows, every state
+      (signoff sim follower, core extracted), the least bandwidth in phase B at ss, 1.7 V, 85 C and the least
+      margin in phase B at ff, 1.7 V, 85 C. The noise estimate at ff_hot is 50.4 nV/rtHz against 48.9 before,
+      because the main path's 1/f grows with the smaller pair (29.2 against 26.4 nV/rtHz), and the sampled
+      terms stay at 41.1 nV/rtHz (noise, core extracted). In a trial on the netlists, enlarging one group of
+      devices at a time fourfold in area split the main path's noise power at ff_hot (before the change) into
+      about a fifth each for the pair's, the folding sources' and the mirror's 1/f and the rest for the white
+      terms. make blocks met all 118 rows, with
+      alpha_m 5.46 at ss_cold, gm,null 45.65 uS at ss_cold, alpha_n 7.16 at ff_hot and the null correction
+      range 5.06 mV at ss_cold (schematic).
+   The drawn pair keeps its two common-centroid rows and about its width in the core: with 24 fingers of L=3
+   a row the pair was 86 um wide, and LVS found vdd joined to nfet sources and drains (make extracted); the 48
+   fingers of L=4.15 a row make it 222 um wide against the former 214 um.
 
 Cascode bias at ss_cold
    vbpc left a W=4, L=1 cascode's source only 45 mV above VDSsat at ss_cold. The triode device of the vbpc
@@ -98,7 +137,7 @@ Noise factor of the null amplifier, second rework
    budget. The per-device contributions of .noise at 200 kHz (schematic) put the pair at 37% of the null
    amplifier's input noise, the mirror under nout at 33%, S2's channel at 8% and the auxiliary pair, the folding
    sources and the bias at the rest. The dumps now take nine tenths of the signal current, so gm,null is a
-   tenth of the pair's, and the pair carries about 17.5 uA a side at tt at W=400, L=4, still in weak inversion at
+   tenth of the pair's, and the pair carries about 17.5 uA a side at tt at W=400, L=4 (W=300, L=2 since), still in weak inversion at
    ff_hot. The null amplifier draws about 58 uA. The mirror then carries half of the noise, because its current
    is set by the auxiliary pair and by the cascode share, and it has no headroom left for degeneration. The noise
    bench now takes the null amplifier's white level on Cn instead of nout, because the null output is a current
@@ -192,9 +231,9 @@ Per-phase decay at ss_cold
 
    Every attempt met phase B only by taking gm,null past null_gm, the main-loop rate past its line, or alpha_m
    under its window. The auxiliary pair of the core cannot take more overdrive to compress less, because its
-   headroom at ss_cold is 3.9 mV above its line (operating, make blocks, schematic). nulling_decay_b therefore
-   carries the four records as out_of_reach in signoff/az_opamp.toml and stays listed in signoff/pending with its
-   best figure, 0.604 at ss_cold. The channel is within 10 uV of its final error from the third period on at
+   headroom at ss_cold was 3.9 mV above its line (operating, make blocks, schematic; 4.9 mV with the smaller
+   primary pair). nulling_decay_b therefore carries the four records as out_of_reach in signoff/az_opamp.toml and
+   stays listed in signoff/pending with its best figure, 0.602 at ss_cold since the smaller pairs (0.604 before). The channel is within 10 uV of its final error from the third period on at
    every corner (function, core extracted).
 
 Noise of vhold on the dummies
@@ -216,9 +255,9 @@ Noise of vhold on the dummies
    extracted). M15, a minimum nfet on preset,
    bypasses R2 while preset is high, because R2 alone would take about 0.7 ms to charge the 345 pF of holds
    from power-up. S2' and S3' draw and return the same channel charge over a period, so R2 carries no DC
-   current and vhold keeps its level. The floors are now 25.3 and 25.9 nV/rtHz at tt, and the estimate is
+   current and vhold keeps its level. The floors were then 25.3 and 25.9 nV/rtHz at tt, and the estimate
    39.4, 32.7 and 48.9 nV/rtHz at tt, ss_cold and ff_hot with sampled terms of 31.7, 25.6 and 41.1 nV/rtHz
-   (noise of the .ci/run, core extracted), and 35.1 to 47.7 nV/rtHz at the four crossings (noise of
+   (noise of the .ci/run before the smaller pairs of Follower with the bridge source, core extracted), and 35.1 to 47.7 nV/rtHz at the four crossings (noise of
    crossings.toml). At 10 kHz the densities on the held differences are 31.3 and 38.7 nV/rtHz at tt and 37.1
    and 45.2 nV/rtHz at ff_hot, above the floors by the null amplifier's flicker and, in phase B, the main
    path's own noise. The estimate takes the floors, as before, and with the 10 kHz densities in their place it
@@ -545,12 +584,12 @@ pair mirrored about the row's centre. p2 rises from S3 and from S3', and preset 
 Both reach the west edge 12 um north of nout, which leaves west between vss lines under a vss plate. The hold
 nodes leave on the south side of the row, so no clock line crosses cm or cmr. North of the buses, and
 mirrored about the cell's centre line, lie the auxiliary pair (one row a b b a ... of 72 fingers and two end
-dummies in an n-well on aux_source, with M14 in a well of its own), the primary pair (two rows of 32
+dummies in an n-well on aux_source, with M14 in a well of its own), the primary pair (two rows of 48
 fingers in the same order, the second row mirrored, with two end dummies each), then M10 M8 M3 M9 M11, and
 M6 M4 M17 M18 M5 M7 under the vdd strap. The end dummies have gate, drain and source on the net of the
 outer source, so LVS drops them.
 
-The cell is 573.5 x 364.5 um (209,000 um2), and Magic finds 11.1 pF of wiring, mostly the 80 fF of
+The cell is 573.5 x 353.7 um (202,800 um2), and Magic finds 11.0 pF of wiring, mostly the 80 fF of
 metal4 to metal3 beside each capacitor unit. The step of V(cm) - V(cmr) when p2 falls, with nout tied to
 vhold so that only the drawing can split the two holds (core_injection), is -0.023 to -0.032 uV over the
 three corners on the extracted core (signoff run signoff/az_core.toml after the clock lines were moved away
@@ -817,12 +856,13 @@ line 5). The main path's raw offset over 10 samples at each corner lay within -0
 amplifier's 3-sigma offset was at most 1.43 mV. The null amplifier draws 57 to 58 uA and the output stage 240 to
 255 uA. The hold and resume run met every row at ss_cold and ff_hot.
 
-make crossings runs the short whole-amplifier benches at four crossings of the ranges: ss, 1.7 V, -40 C with res
-and cap low, ff, 1.7 V, 85 C with res and cap low, and ff, 1.9 V, 85 C and ss, 1.7 V, 85 C with res and cap high.
+make crossings runs the short whole-amplifier benches at five crossings of the ranges: ss, 1.7 V, -40 C with res
+and cap low, ff, 1.7 V, 85 C with res and cap low, ff, 1.9 V, -40 C with res and cap low (added with the follower
+in phase B), and ff, 1.9 V, 85 C and ss, 1.7 V, 85 C with res and cap high.
 They simulate az_core drawn and extracted, as the sign-off does. It then runs the shortest block bench of every
 leaf cell at the same crossings on the schematics (margins for az_bias, az_core, az_output and az_null, clock for
 az_clockgen, null_switch for az_switches and gain for az_gain), because those benches probe devices by their
-schematic names. In the run on the repaired design every row was met. The follower gave 5.89 to 8.86 MHz and
+schematic names. In the run on the repaired design, at the first four crossings, every row was met. The follower gave 5.89 to 8.86 MHz and
 69.4 to 87.1 deg, the least margin at ss, 1.7 V, -40 C with res and cap low (55.7 deg before the rework of the
 output stage). The open-loop gain was 111.7 to 119.9 dB, the null loop 89.5 deg or more, the noise estimate 35.0
 to 47.5 nV/rtHz with K of 1.54 to 1.63 (highest at ff, 1.7 V, 85 C), and the function bench 0.01 to 0.10 uV
@@ -833,42 +873,47 @@ for S2 (W=0.5), and the feedback network's noise was 4.8 nV/rtHz at most.
 
 After the filtered vhold, make blocks met all 118 rows at the three corners on the schematics once the benches that drive nout
 from vhold kept the bypass on (correction_range read 0.45 mV at ff_hot before, see Benches that drive nout from
-vhold). az_bias draws 49.8 uA at tt (supply) against 60 uA, the correction range is 17.8 mV at ss_cold and 24.7 mV at
-ff_hot, and the block rows of az_bias keep their margins. make crossings met every row, with the core extracted in the amplifier's benches and the block benches on
-the schematics: the follower 5.89 to 8.86
-MHz and 69.3 to 87.0 deg, the open-loop gain 111.7 to 119.9 dB, the null loop 89.5 deg or more, the noise
-estimate 35.1 to 47.7 nV/rtHz with sampled terms of 28.7 to 39.9 nV/rtHz, the function bench 0.01 to 0.12 uV
-with a vhold dip of 0.18 mV at most and every channel settled from cycle 1, the overload benches 4 to 7 periods at
-the upper rail and 5 to 9 at the lower, and every device margin (core 24.4 mV, null amplifier 10.4 mV above the
-line at the least). make overload (core extracted) recovered from forty clipped periods in 4, 7 and 5 periods at tt,
-ss_cold and ff_hot with no frozen phase at full scale. make mismatch, make tolerance and make ratio were not rerun.
+vhold). On the design with the smaller primary and null pairs make blocks again met all 118 rows (see Follower
+with the bridge source): az_bias draws 49.8 uA at tt (supply) against 60 uA, the correction range is 17.9 mV at
+ss_cold and 24.8 mV at ff_hot, and the block rows of az_bias keep their margins. make crossings, which now adds
+ff, 1.9 V, -40 C with res and cap low as a fifth crossing, met every row on that design, with the core extracted
+in the amplifier's benches and the block benches on the schematics: the follower with the 5 kOhm bridge source
+5.64 to 8.85 MHz and 65.4 to 81.9 deg over hold, phase A and phase B, the least bandwidth in phase B at ss, 1.7 V,
+85 C with res and cap high and the least margin in hold and phase A at ss, 1.7 V, -40 C with res and cap low, the
+open-loop gain 111.4 to 119.6 dB, the null loop 89.5 deg or more, the noise estimate 36.8 to 49.4 nV/rtHz with
+sampled terms of 28.4 to 40.0 nV/rtHz, the function bench 0.02 to 0.12 uV with a vhold dip of 0.18 mV at most, a
+ripple of 1.09 uV at most and every channel settled from cycle 1, the overload benches 2 to 6 periods at the
+upper rail and 5 to 8 at the lower, and every device margin. The new crossing is the tightest for the devices:
+the core keeps 4.1 mV and the null amplifier 7.6 mV above the line there, against 24.0 and 10.2 mV at the least
+over the other four. make overload (core extracted) recovered from forty clipped periods in 4, 6 and 5 periods at
+tt, ss_cold and ff_hot with no frozen phase at full scale.
 
 Model runs
 ----------
 
-The convergence command of the last clean-clone .ci/run (az_core drawn and extracted, the other blocks
-schematic, with az_clip, the freeze, Gear integration and the filtered vhold) gave these figures. Residuals are
-the mean error of cycle 50 after 10 mV injected. dV_cm is taken with the null amplifier driving nout (Injection
-on Cm). The model's parameters came out within 0.005 of each ratio and decay, and within 0.01 uV of each step,
-of the run before the filter, and the agreement moved by 0.05 uV at most.
+The convergence command of the signoff run of signoff/az_opamp.toml on the design with the smaller primary and
+null pairs (az_core drawn and extracted, the other blocks schematic, with az_clip, the freeze, Gear integration
+and the filtered vhold) gave these figures. Residuals are the mean error of cycle 50 after 10 mV injected. dV_cm
+is taken with the null amplifier driving nout (Injection on Cm). Against the run before the smaller pairs,
+alpha_m moved by 0.03 at most, alpha_n by 0.05, decay_b by 0.007 and the agreement by 0.22 uV at most.
 
 ========================= ========= ========= =========
 Figure                    tt        ss_cold   ff_hot
 ========================= ========= ========= =========
-residual, transistors     15.02 uV  14.51 uV  14.83 uV
-residual, model           13.21 uV  13.43 uV  12.74 uV
-agreement                 1.81 uV   1.09 uV   2.10 uV
-largest per-cycle gap     549 uV    922 uV    738 uV
-alpha_m                   5.181     5.478     4.582
-alpha_n                   8.348     9.163     7.216
+residual, transistors     14.88 uV  14.23 uV  14.74 uV
+residual, model           13.26 uV  13.32 uV  12.86 uV
+agreement                 1.63 uV   0.91 uV   1.88 uV
+largest per-cycle gap     533 uV    921 uV    617 uV
+alpha_m                   5.161     5.455     4.566
+alpha_n                   8.320     9.208     7.162
 null gain at vhold        81.6 dB   83.6 dB   79.4 dB
 null gain at vhold-100 mV 81.5 dB   82.4 dB   79.9 dB
-dV_cm                     -0.71 uV  -0.38 uV  -1.16 uV
+dV_cm                     -0.70 uV  -0.38 uV  -1.14 uV
 dV_cn                     -1.02 uV  -0.59 uV  -1.61 uV
 share_m                   3.79e-4   3.54e-4   4.13e-4
 share_n                   6.02e-4   5.59e-4   6.60e-4
 decay_a                   0.497     0.515     0.448
-decay_b                   0.538     0.604     0.469
+decay_b                   0.542     0.602     0.476
 ========================= ========= ========= =========
 
 The same command on the first drawn core gave an agreement of 3.09 to 3.78 uV, with dV_cm read as -0.02 uV from
@@ -879,10 +924,12 @@ linear correction decays more slowly than the transistors' (see Correction slope
 
 make tolerance runs the offset bench with no mismatch sample at reltol 1e-4 (signoff/az_opamp.toml) and 1e-5
 (tolerance/tolerance.toml) at every corner, core extracted, and compares the two per-cycle trajectories. On the
-repaired design (S2 as small as S3, the redrawn core, the second null amplifier and the reworked output stage)
-the offset was +0.080, +0.101 and -0.070 uV at tt, ss_cold and ff_hot at 1e-4 and +0.085, +0.100 and -0.070 uV at
-1e-5. The final offsets differ by 0.0050, 0.0010 and 0.0002 uV, under the 0.1 uV that the row offset_nominal
-needs, and the largest per-cycle difference was 0.008 uV (tt, cycle 19). The cycle means are written with six
+design with the smaller primary and null pairs the offset was +0.094, +0.116 and -0.068 uV at tt, ss_cold and
+ff_hot at 1e-4 and +0.089, +0.107 and -0.069 uV at 1e-5. The final offsets differ by 0.0052, 0.0095 and 0.0012
+uV, under the 0.1 uV that the row offset_nominal needs, and the largest per-cycle difference was 0.010 uV
+(ss_cold, cycle 15). On the repaired design before it (S2 as small as S3, the redrawn core, the second null
+amplifier and the reworked output stage, with trapezoidal integration) the final offsets had differed by 0.0050
+uV at most. The cycle means are written with six
 significant digits. The earlier check on the convergence trajectory at ff_hot, on the first drawn core, had given
 0.03 uV in cycle 2 and 0.006 uV on the residual after 50 cycles.
 
@@ -898,23 +945,24 @@ Mismatch
 make mismatch runs the offset bench on 30 fixed-seed mismatch samples at each corner (signoff sim of
 signoff/az_opamp.toml with --samples 30, core extracted, 90 runs). Each run also gives the raw offset of its sample
 over 80 to 90 us, before nulling, while preset holds both auxiliary pairs balanced and the loops are open. Its
-first five samples are those of the sign-off run. On the repaired design (S2 as small as S3, the redrawn core,
-the second null amplifier and the reworked output stage) it took about 20 min of wall time on four cores, and
-gave:
+first five samples are those of the sign-off run. On the design with the smaller primary and null pairs (Gear
+integration) it took 48 min of wall time on four cores, beside other runs, and gave:
 
 =============  ==============  ==============  ==============  ==============  ==============  ==============
 Corner         nulled mean     nulled sigma    nulled worst    raw mean        raw sigma       raw worst
 =============  ==============  ==============  ==============  ==============  ==============  ==============
-tt             0.14 uV         0.61 uV         1.60 uV         34 uV           330 uV          744 uV
-ss_cold        0.14 uV         0.54 uV         1.40 uV         33 uV           321 uV          725 uV
-ff_hot         0.00 uV         0.65 uV         1.57 uV         35 uV           345 uV          783 uV
+tt             0.23 uV         1.15 uV         -2.28 uV        80 uV           391 uV          860 uV
+ss_cold        0.22 uV         0.99 uV         -1.95 uV        78 uV           381 uV          836 uV
+ff_hot         0.07 uV         1.24 uV         -2.63 uV        81 uV           409 uV          902 uV
 =============  ==============  ==============  ==============  ==============  ==============  ==============
 
 The mean lies within 1 uV of zero and the worst sample under 3 uV at every corner, as the budget asks. The first
 drawn design had given a mean of 3.6 to 4.3 uV, a sigma of 0.88 to 0.99 uV and a worst sample of 5.96 to
 6.48 uV, every sample of the same sign (make mismatch of that design, 41 min on four cores), from the charge
-carried by nout and the coupling of p2 into nout. Nulling takes the spread from about 330 uV to about 0.6 uV
-sigma, and every sample now meets the 20 uV of the stretch row with room to spare.
+carried by nout and the coupling of p2 into nout. The repaired design before the smaller pairs (trapezoidal
+integration) had given a mean of 0.00 to 0.14 uV, a sigma of 0.54 to 0.65 uV and a worst sample of 1.60 uV, from
+a raw sigma of 321 to 345 uV. Nulling now takes the spread from about 390 uV to about 1.1 uV sigma, and every
+sample meets the 20 uV of the stretch row with room to spare.
 
 Optimum ratios
 --------------
@@ -922,35 +970,38 @@ Optimum ratios
 make ratio gives the terms of the optimum-ratio analysis of section II of the reference paper, with the
 parameters of the model's parameter decks (core extracted, the other blocks schematic), the raw offsets as three
 sigma of ten fixed-seed samples of the block benches main_offset and null_offset, and A_n at vhold. The run on
-the repaired design, where dVcm is now taken with the null amplifier driving nout, gave:
+the design with the smaller primary and null pairs, where dVcm is taken with the null amplifier driving nout,
+gave:
 
 ============================ ======== ======== ========
 Term                         tt       ss_cold  ff_hot
 ============================ ======== ======== ========
-alpha_m                      5.181    5.478    4.582
-alpha_n                      8.348    9.164    7.216
-chosen alpha_m/alpha_n       0.621    0.598    0.635
+alpha_m                      5.161    5.455    4.566
+alpha_n                      8.320    9.208    7.162
+chosen alpha_m/alpha_n       0.620    0.592    0.638
 A_n at vhold                 81.6 dB  83.6 dB  79.4 dB
-dVcm                         -0.71 uV -0.38 uV -1.16 uV
+dVcm                         -0.70 uV -0.38 uV -1.14 uV
 dVcn                         -1.02 uV -0.59 uV -1.61 uV
-Vos,m (3 sigma)              1.058 mV 1.040 mV 1.080 mV
-Vos,n (3 sigma)              1.162 mV 1.069 mV 1.274 mV
-(a Vos,m + Vos,n)/A'_n       1.261 uV 1.027 uV 1.517 uV
-dVcn/alpha_n                 0.122 uV 0.065 uV 0.223 uV
-dVcm/(a alpha_n)             0.137 uV 0.070 uV 0.253 uV
-sum, chosen ratios           1.519 uV 1.161 uV 1.994 uV
-optimum alpha_m/alpha_n      0.874    0.816    0.921
-optimum alpha_n              3.25     2.89     3.43
-optimum alpha_m              2.84     2.36     3.16
-sum at the optimum           1.125 uV 0.735 uV 1.672 uV
+Vos,m (3 sigma)              1.250 mV 1.216 mV 1.306 mV
+Vos,n (3 sigma)              0.957 mV 0.912 mV 1.023 mV
+(a Vos,m + Vos,n)/A'_n       1.198 uV 0.992 uV 1.432 uV
+dVcn/alpha_n                 0.122 uV 0.065 uV 0.224 uV
+dVcm/(a alpha_n)             0.136 uV 0.070 uV 0.250 uV
+sum, chosen ratios           1.456 uV 1.127 uV 1.906 uV
+optimum alpha_m/alpha_n      0.727    0.695    0.746
+optimum alpha_n              3.58     3.14     3.82
+optimum alpha_m              2.60     2.18     2.85
+sum at the optimum           1.109 uV 0.729 uV 1.643 uV
 ============================ ======== ======== ========
 
 The first term, the raw offsets over the null gain, dominates at every corner. The predicted residual is a
-three-sigma figure, so it compares with three times the sigma of make mismatch on the same design: 1.83, 1.63
-and 1.94 uV against 1.52, 1.16 and 1.99 uV predicted. The formula takes the injection steps and the null gain at
-their nominal values and leaves out their spread under mismatch, which was not measured. The chosen ratios stay.
-An alpha_n near 3 would raise the sampled noise of phase A, which scales as K/(alpha_n Cn), by a factor of about
-1.6 in amplitude and take the estimate past 51 nV/rtHz at ff_hot, and an alpha_m near 3 would need an
-auxiliary pair almost twice as strong, against an auxiliary headroom of 3.9 mV at ss_cold. The optimum gains
+three-sigma figure, so it compares with three times the sigma of make mismatch on the same design: 3.44, 2.97
+and 3.72 uV against 1.46, 1.13 and 1.91 uV predicted (1.83, 1.63 and 1.94 uV against 1.52, 1.16 and 1.99 uV on
+the design before the smaller pairs). The formula takes the injection steps and the null gain at their nominal
+values and leaves out their spread under mismatch, which was not measured, so it now misses half of the
+measured spread. The chosen ratios stay.
+An alpha_n near 3.5 would raise the sampled noise of phase A, which scales as K/(alpha_n Cn), by a factor of about
+1.5 in amplitude and take the estimate past 51 nV/rtHz at ff_hot, and an alpha_m near 2.5 would need an
+auxiliary pair about twice as strong, against an auxiliary headroom of 4.9 mV at ss_cold. The optimum gains
 0.4 uV at most. The earlier run on the first drawn design, with dVcm from an ideal source at nout, had put the
 optimum at alpha_m near 0.5 and alpha_n near 5.7.

@@ -219,8 +219,8 @@ X1 and X3). Each fix is in the architecture.
      - The follower's phase margin was 58.0 deg at ff_hot and 55.7 deg at ss, 1.7 V, -40 C with res and cap
        low, with only the core extracted.
      - medium
-     - Six Miller units, Rz L=8, a smaller output device and 250 uA in the output stage.
-     - rows follower_ugbw_budget and follower_phase_margin_budget at the three corners and at two crossings;
+     - A smaller output device and 250 uA in the output stage; Cc and Rz as in W11.
+     - rows follower_ugbw_budget and follower_phase_margin_budget at the three corners and at three crossings;
        the crossing with res and cap low at ss_cold, which no row can reach, in make crossings.
    * - W6
      - No bench clipped the output, so the recovery from an overpressure of the bridge was unknown.
@@ -257,6 +257,12 @@ X1 and X3). Each fix is in the architecture.
      - high
      - vhold filtered by 2 MOhm of res_high_po, bypassed during preset.
      - row sampled_noise, also in make crossings.
+   * - W11
+     - With the 5 kOhm bridge on inp the follower gave 53.2 deg at ff_hot and 3.50 MHz in phase B at ss,
+       1.7 V, 85 C.
+     - high
+     - Pairs of less gate area; five Miller units, Rz L=11.5.
+     - follower rows of each state.
 
 Overload recovery
 -----------------

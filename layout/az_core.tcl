@@ -3,8 +3,8 @@
 
 # device sizes, as in xschem/az_core.sch: total width, length, fingers
 array set size {
-    M1  {nfet_01v8 320  6    32}
-    M2  {nfet_01v8 320  6    32}
+    M1  {nfet_01v8 220.8 4.15 48}
+    M2  {nfet_01v8 220.8 4.15 48}
     M3  {nfet_01v8 64   2    32}
     M4  {pfet_01v8 88   2    22}
     M5  {pfet_01v8 88   2    22}

@@ -144,12 +144,12 @@ proc plots::follower_loop {root runs} {
     variable corners
     set files {}
     foreach corner $corners {
-        lappend files [data_file [file join $runs corners spec follower $corner follower_loop.txt]]
+        lappend files [data_file [file join $runs corners spec follower $corner follower_loop_b.txt]]
     }
     draw $root follower_loop {
 files = "@FILES"
 names = "@CORNERS"
-set multiplot layout 2,1 title "follower loop gain, core extracted"
+set multiplot layout 2,1 title "follower loop gain in phase B, 5 kOhm bridge source, core extracted"
 set lmargin 10
 set rmargin 3
 set logscale x

@@ -539,6 +539,22 @@ check injection_known {deck_figure injection_known.spice {injection_uv common_uv
 check injection_swapped {deck_figure injection_swapped.spice {injection_uv common_uv}} {2 -4}
 fails injection_missing {deck_figure injection_missing.spice {injection_uv common_uv}}
 
+# loop gain of the follower by double injection, on a known two-pole loop with the input's capacitance beyond
+# the injection, in three states with the least crossover and the least margin in either phase
+proc follower_figures {deck} {
+    set names {ugbw_hold_mhz ugbw_a_mhz ugbw_b_mhz pm_hold_deg pm_a_deg pm_b_deg ugbw_mhz pm_deg}
+    set failed [catch {deck_figure $deck $names} figures]
+    file delete {*}[glob -nocomplain -directory $::cases follower_loop_*.txt]
+    if {$failed} {
+        error $figures
+    }
+    return [lmap value $figures {format %.3g $value}]
+}
+check follower_known {follower_figures follower_known.spice} {3.93 5.2 2.65 52 44 62.3 2.65 44}
+check follower_swapped {follower_figures follower_swapped.spice} {3.93 2.65 5.2 52 62.3 44 2.65 44}
+fails follower_no_crossing {follower_figures follower_no_crossing.spice}
+fails follower_wrong_phase {follower_figures follower_wrong_phase.spice}
+
 # fingers of the extracted core joined per device
 proc merged_devices {name} {
     global cases

@@ -17,13 +17,13 @@ C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=vbpc}
 C {devices/ipin.sym} -400 360 0 0 {name=p9 lab=vbn}
 C {devices/ipin.sym} -400 400 0 0 {name=p10 lab=vbnc}
 C {devices/opin.sym} -400 440 0 0 {name=p11 lab=o1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=4.15 W=220.8 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=fold_out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=tail}
-T {large area for 1/f, weak inversion for gm} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=6 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {area for 1/f against gate capacitance on the 5 kOhm bridge, weak inversion for gm} 50 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=4.15 W=220.8 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=fold_ref}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vss}

@@ -15,18 +15,18 @@ C {devices/ipin.sym} -400 350 0 0 {name=p8 lab=vbpc}
 C {devices/ipin.sym} -400 400 0 0 {name=p9 lab=vbn}
 C {devices/ipin.sym} -400 450 0 0 {name=p10 lab=vbnc}
 C {devices/opin.sym} -400 500 0 0 {name=p11 lab=nout}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpair1 L=4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpair1 L=2 W=300 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=nip}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=fold1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=common}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {large area, weak inversion at every corner, low 1/f} 150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Mpair2 L=4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short for little input capacitance on inp in phase B, wide for weak inversion at every corner} 150 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Mpair2 L=2 W=300 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l6 lab=fold2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=common}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-T {large area, weak inversion at every corner, low 1/f} 750 -10 0 0 0.2 0.2 {}
+T {short for little input capacitance on inp in phase B, wide for weak inversion at every corner} 750 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mtail L=2.35 W=64.4 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l10 lab=common}

@@ -24,7 +24,7 @@ T {fifty vbp units, 250 uA} 450 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=zero}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l10 lab=out}
-T {miller, six units set ugbw} 850 -60 0 0 0.2 0.2 {}
+T {miller, five units set ugbw with the bridge on inp} 850 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l11 lab=zero}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l12 lab=out}
@@ -41,11 +41,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=3
 C {devices/lab_pin.sym} 0 270 0 1 {name=l17 lab=zero}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l18 lab=out}
 T {miller unit} 50 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=11.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l19 lab=zero}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l20 lab=o1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l21 lab=vss}
-T {zero for phase margin, short enough that the loop gain above the zero stays under one at ss_cold} 450 240 0 0 0.2 0.2 {}
+T {zero for phase margin, scaled with cc; the loop gain above the zero stays under one at ss_cold} 450 240 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 300 0 0 {name=C6 m=1 value=30f}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l22 lab=o1}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l23 lab=vss}
@@ -54,7 +54,3 @@ C {devices/capa.sym} 1200 300 0 0 {name=C7 m=1 value=50f}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l24 lab=out}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l25 lab=vss}
 T {wire estimate} 1250 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=l26 lab=zero}
-C {devices/lab_pin.sym} 1600 330 0 1 {name=l27 lab=out}
-T {miller unit} 1650 240 0 0 0.2 0.2 {}

@@ -50,32 +50,37 @@ doc/datasheet.rst has the same figures with the curves, and the 30-sample distri
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.10 to 0.35 uV | 0.10 to 0.37 uV | 0.06 to 0.48 uV |
-| offset with no mismatch sample, signed | within 1 uV (project row) | +0.110 uV | +0.129 uV | -0.033 uV |
-| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.105 uV | 0.119 uV | 0.035 uV |
-| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 116.4 dB | 119.9 dB | 111.7 dB |
-| follower unity-gain bandwidth, 10 pF and 10 kOhm | at least 4 MHz (budget 5 MHz) | 7.23 MHz | 10.32 MHz | 6.27 MHz |
-| follower phase margin | at least 55 deg (budget 60 deg) | 78.9 deg | 80.4 deg | 71.0 deg |
-| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz (budget 51) | 39.4 | 32.7 | 48.9 |
-| both sampled terms of that estimate, on the held differences | at most 43 nV/rtHz (project row) | 31.7 | 25.6 | 41.1 |
+| input offset after 50 cycles, gain of 100 | at most 100 uV (stretch 20 uV) | 0.77 to 1.21 uV | 0.71 to 1.15 uV | 0.61 to 1.15 uV |
+| offset with no mismatch sample, signed | within 1 uV (project row) | +0.094 uV | +0.116 uV | -0.068 uV |
+| channel error with a 5 mV bridge signal, sequenced by az_sequencer | at most 100 uV | 0.089 uV | 0.107 uV | 0.069 uV |
+| open-loop DC gain, null loop held, 10 kOhm | at least 85 dB | 116.1 dB | 119.6 dB | 111.4 dB |
+| follower unity-gain bandwidth, 5 kOhm bridge source, 10 pF and 10 kOhm, worst of hold, phase A and phase B | at least 4 MHz (budget 5 MHz) | 6.38 MHz (phase B) | 8.14 MHz (phase B) | 5.76 MHz (phase B) |
+| follower phase margin, same conditions | at least 55 deg (budget 60 deg) | 73.9 deg (hold and phase A) | 77.0 deg (hold and phase A) | 66.4 deg (phase B) |
+| input-referred noise at 10 kHz (estimate) | at most 60 nV/rtHz (budget 51) | 41.1 | 34.6 | 50.4 |
+| both sampled terms of that estimate, on the held differences | at most 43 nV/rtHz (project row) | 31.7 | 25.5 | 41.1 |
 | supply current, clock running | at most 1.1 mA at tt | 0.413 mA | | |
 | phase margin of the null amplifier's own loop | at least 55 deg | 89.6 deg | 89.7 deg | 89.5 deg |
 | overshoot while nulling an injected 10 mV | at most 10% | 0% | 0% | 0% |
-| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 1.81 uV | 1.09 uV | 2.10 uV |
-| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.41 uV | 0.39 uV | 0.36 uV |
+| model against transistors, residual after 50 cycles from 10 mV | at most 30 uV | 1.63 uV | 0.91 uV | 1.88 uV |
+| output ripple over the last period, input-referred | at most 20 uV (project row) | 0.81 uV | 0.70 uV | 0.75 uV |
 | vhold dip from the first phase on | at most 20 mV (project row) | 0.07 mV | 0.07 mV | 0.07 mV |
-| offset before nulling, preset high, same samples | within 5 mV (project row) | -516 to 340 uV | -505 to 326 uV | -536 to 365 uV |
-| decay of the phase-B loop a phase | at most 0.6 (project row) | 0.538 | 0.604, unmet | 0.469 |
-| periods to recover from five periods clipped at the upper rail, five samples | at most 10 (project row) | 4 to 5 | 6 to 7 | 5 |
-| periods to recover from five periods clipped at the lower rail | at most 10 (project row) | 7 | 7 | 7 |
+| offset before nulling, preset high, same samples | within 5 mV (project row) | -180 to 814 uV | -172 to 800 uV | -188 to 835 uV |
+| decay of the phase-B loop a phase | at most 0.6 (project row) | 0.542 | 0.602, unmet | 0.476 |
+| periods to recover from five periods clipped at the upper rail, five samples | at most 10 (project row) | 4 to 5 | 6 | 5 to 6 |
+| periods to recover from five periods clipped at the lower rail | at most 10 (project row) | 7 | 6 | 6 |
 | frozen phases B at the full-scale signal, either rail | none (project rows) | 0 | 0 | 0 |
-| offset after 50 cycles from 15 mV injected, clipped start, sequenced | at most 100 uV (project row) | | 29.6 uV | |
-| rise of arm after the first fall of clip in that run | at least 0 (project row) | | 75.6 us | |
-| margin of the clip levels outside the 1% swing, upper and lower rail | at least 0 (project rows) | 14.7, 23.8 mV | 5.4, 17.6 mV | 39.6, 33.8 mV |
-| margin of the clipped output beyond the clip levels, upper and lower rail | at least 0 (project rows) | 6.2, 7.3 mV | 5.8, 5.3 mV | 6.9, 9.4 mV |
+| offset after 50 cycles from 15 mV injected, clipped start, sequenced | at most 100 uV (project row) | | 28.9 uV | |
+| rise of arm after the first fall of clip in that run | at least 0 (project row) | | 76.8 us | |
+| margin of the clip levels outside the 1% swing, upper and lower rail | at least 0 (project rows) | 15.2, 24.6 mV | 5.7, 17.9 mV | 40.2, 34.9 mV |
+| margin of the clipped output beyond the clip levels, upper and lower rail | at least 0 (project rows) | 6.2, 7.2 mV | 5.9, 5.3 mV | 6.9, 9.4 mV |
 
-The follower keeps 5.89 MHz and 85.0 deg at ss, 1.7 V and 85 C with res and cap high, and 6.19 MHz and 70.2 deg
-at ff, 1.7 V and 85 C, crossings that no locked corner reaches (same run). The noise figure is an estimate,
+The follower bench feeds inp from the 5 kOhm bridge, takes the loop gain by double injection at the junction of
+out and inn, so that inn's input capacitance stays on out, and runs the hold state, phase A and phase B. It keeps
+5.64 MHz (phase B) and 79.6 deg (hold and phase A) at ss, 1.7 V and 85 C with res and cap high, 5.68 MHz and
+65.9 deg (both phase B) at ff, 1.7 V and 85 C with res and cap low, and 7.39 MHz (phase B) and 67.7 deg (hold
+and phase A) at ff, 1.9 V and -40 C with res and cap low, crossings that no locked corner reaches (same run).
+At that last crossing the hold state's operating point converged only by ngspice's transient fallback, as the
+run notes; phase A, whose own loop sets the null output, gives the same crossover within 0.1%. The noise figure is an estimate,
 because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null path's
 sampled noise. That is taken on the held difference that each auxiliary pair sees (Cn - Cn' in phase A, Cm - Cm'
 in phase B) and folded by the noise bandwidth of its nulling loop over the clock rate. The sequencer's logic
@@ -83,17 +88,19 @@ bench and reset test give no failed check and no unknown output, and the routed 
 and 0.84 ns of hold slack at the slow corner and 48.7 ns and 0.100 ns at the fast corner with a 5% derate, with
 no routing violation. The drawn core has no DRC error, matches its schematic, and holds 0.019 fF between p2 and
 nout. `signoff run` ends in SIGNOFF PASS on signoff/az_core.toml and in SIGNOFF OPEN on signoff/az_opamp.toml,
-whose one open item is a project row listed in signoff/pending: the phase-B loop decays by 0.604 a phase at
+whose one open item is a project row listed in signoff/pending: the phase-B loop decays by 0.602 a phase at
 ss_cold against the 0.6 of the budget, out of reach by four recorded attempts (doc/attempts). While out is
 clipped and the sequencer has armed it, the phase-B loop is frozen, and the channel comes back within 10 uV of
-its error before the overload in 4 to 7 periods. The mismatch samples of this run differ from those of earlier
-runs, because az_bias now draws two more devices. Outside CI, `make overload` recovered from forty clipped periods
-in 4, 7 and 5 periods at tt, ss_cold and ff_hot with no frozen phase at full scale, and the overload benches at
-the four crossings of `make crossings` recovered in 4 to 9 periods, both with the core extracted and Gear
-integration (design notes).
-`make mismatch` and `make tolerance` were last run on the design before the clip detector, with trapezoidal
-integration: a nulled mean of 0.00 to 0.14 uV and a worst sample of 1.60 uV over 30 samples at each corner, and
-a move of 0.005 uV at most in the offset with no mismatch sample when reltol is tightened tenfold.
+its error before the overload in 4 to 7 periods. The offsets before nulling reach 835 uV and the nulled offsets
+1.21 uV, against 536 uV and 0.48 uV in the run before the primary and null pairs were given less gate area (design
+notes, Follower with the bridge source). Outside CI, `make overload` recovered from forty clipped periods
+in 4, 6 and 5 periods at tt, ss_cold and ff_hot with no frozen phase at full scale, and the overload benches at
+the five crossings of `make crossings` recovered in 2 to 8 periods, both with the core extracted and Gear
+integration (design notes). At those crossings the follower with the 5 kOhm bridge source gives 5.64 to 8.85 MHz
+and 65.4 to 81.9 deg over its three states (same run).
+`make mismatch` and `make tolerance` on the same design gave a nulled mean of 0.07 to 0.23 uV and a worst sample
+of 2.63 uV in magnitude over 30 samples at each corner, and a move of 0.0095 uV at most in the offset with no
+mismatch sample when reltol is tightened tenfold (core extracted, Gear integration).
 
 ## Ports
 
