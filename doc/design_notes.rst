@@ -67,14 +67,15 @@ Follower with the bridge source
       (11.1 MHz in hold against 9.7) and was not taken (trial on the same netlists). The follower now gives
       5.64 to 9.74 MHz and 65.9 to 84.8 deg over the three corners and the crossings of the rows, every state
       (signoff sim follower, core extracted), the least bandwidth in phase B at ss, 1.7 V, 85 C and the least
-      margin in phase B at ff, 1.7 V, 85 C. The noise estimate at ff_hot is 50.4 nV/rtHz against 48.9 before,
+      margin in phase B at ff, 1.7 V, 85 C. At ff, 1.9 V, -40 C the hold state's operating point converged only
+      by ngspice's transient fallback, which the sign-off notes; phase A, whose own loop sets nout, gives the
+      same crossover within 0.1% there. The noise estimate at ff_hot is 50.4 nV/rtHz against 48.9 before,
       because the main path's 1/f grows with the smaller pair (29.2 against 26.4 nV/rtHz), and the sampled
       terms stay at 41.1 nV/rtHz (noise, core extracted). In a trial on the netlists, enlarging one group of
       devices at a time fourfold in area split the main path's noise power at ff_hot (before the change) into
       about a fifth each for the pair's, the folding sources' and the mirror's 1/f and the rest for the white
-      terms. make blocks met all 118 rows, with
-      alpha_m 5.46 at ss_cold, gm,null 45.65 uS at ss_cold, alpha_n 7.16 at ff_hot and the null correction
-      range 5.06 mV at ss_cold (schematic).
+      terms. make blocks met all 118 rows, with alpha_m 5.46 at ss_cold, gm,null 45.65 uS at ss_cold, alpha_n
+      7.16 at ff_hot and the null correction range 5.06 mV at ss_cold (schematic).
    The drawn pair keeps its two common-centroid rows and about its width in the core: with 24 fingers of L=3
    a row the pair was 86 um wide, and LVS found vdd joined to nfet sources and drains (make extracted); the 48
    fingers of L=4.15 a row make it 222 um wide against the former 214 um.

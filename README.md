@@ -80,8 +80,8 @@ out and inn, so that inn's input capacitance stays on out, and runs the hold sta
 65.9 deg (both phase B) at ff, 1.7 V and 85 C with res and cap low, and 7.39 MHz (phase B) and 67.7 deg (hold
 and phase A) at ff, 1.9 V and -40 C with res and cap low, crossings that no locked corner reaches (same run).
 At that last crossing the hold state's operating point converged only by ngspice's transient fallback, as the
-run notes; phase A, whose own loop sets the null output, gives the same crossover within 0.1%. The noise figure is an estimate,
-because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null path's
+run notes; phase A, whose own loop sets the null output, gives the same crossover within 0.1%. The noise figure
+is an estimate, because ngspice has no periodic noise analysis: it adds the main path's .noise at 10 kHz to the null path's
 sampled noise. That is taken on the held difference that each auxiliary pair sees (Cn - Cn' in phase A, Cm - Cm'
 in phase B) and folded by the noise bandwidth of its nulling loop over the clock rate. The sequencer's logic
 bench and reset test give no failed check and no unknown output, and the routed sequencer has 46.9 ns of setup
