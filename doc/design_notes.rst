@@ -49,29 +49,31 @@ Follower with the bridge source
    inn, and runs hold, phase A and phase B. On the design before the change it gave 4.69 MHz and 53.2 deg at
    ff_hot in hold and phase A and 3.95 MHz in phase B, 4.65 MHz and 52.5 deg in hold and 3.91 MHz in phase B at
    ff, 1.7 V, 85 C, and 3.50 MHz in phase B at ss, 1.7 V, 85 C with res and cap high (signoff sim follower at
-   tt, ss_cold and ff_hot with the rows' crossings, core extracted). M1 and M2 (W=320, L=6) each held about
-   7.7 pF from gate to source, which puts half of it across inp and inn; with 5 kOhm at inp the differential
-   drive falls with a pole near 1/(pi x 5 kOhm x Cgs), about 8 MHz, beside the crossover. In phase B, S1 adds
-   the null pair (W=400, L=4) across the inputs in the same way. A null pair of W=20, L=1 on trial brought
-   phase B at ss, 1.7 V, 85 C within 1% of hold, so the rest of the phase-B loss is the null pair's.
+   tt, ss_cold and ff_hot with the rows' crossings, core extracted). M1 and M2 (W=320, L=6) each held 7.76 pF
+   from gate to source at tt and 7.57 pF at ff_hot (operating point of the follower bench, core extracted; 3.73 pF
+   at tt after the change), which puts half of it across inp and inn; with 5 kOhm at inp the differential
+   drive falls with a pole near 1/(pi x 5 kOhm x Cgs), about 8 MHz by hand, beside the crossover. In phase B, S1
+   adds the null pair (W=400, L=4) across the inputs in the same way. A null pair of W=20, L=1 on trial brought
+   phase B at ss, 1.7 V, 85 C within 1% of hold (a copy of the follower bench, core extracted), so the rest of
+   the phase-B loss is the null pair's.
    1. M1 and M2 at W=240, L=3 (64 fingers, 2.7 times less gate) and the null pair at W=400, L=1: every locked
       follower row was met, but phase B at ss, 1.7 V, 85 C gave 4.62 MHz against the 5 MHz budget (follower,
       core extracted). The shorter pairs, deeper in weak inversion, took alpha_m to 5.73 and gm,null to
       47.2 uS at ss_cold and the null correction range down to 4.90 mV (make blocks, schematic).
    2. The same pairs with five Miller units and Rz L=9.6, the zero kept with Cc: phase B at that crossing gave
-      5.60 MHz and the least margin was 65.4 deg at ff, 1.7 V, 85 C (trial on the same netlists), but the block
+      5.60 MHz and the least margin was 65.4 deg at ff, 1.7 V, 85 C (follower, core extracted), but the block
       rows of the first attempt were still missed.
    3. Each pair at its former W/L with less area: M1 and M2 at W=220.8, L=4.15 (48 fingers, 2.1 times less
       gate), the null pair at W=300, L=2 (2.7 times less), five Miller units and Rz L=11.5, whose zero sits a
       little lower than before. Rz L=13 moved the crossover at ss_cold out onto the shelf above the zero
-      (11.1 MHz in hold against 9.7) and was not taken (trial on the same netlists). The follower now gives
+      (11.1 MHz in hold against 9.7) and was not taken (copies of the follower bench, core extracted). The follower now gives
       5.64 to 9.74 MHz and 65.9 to 84.8 deg over the three corners and the crossings of the rows, every state
       (signoff sim follower, core extracted), the least bandwidth in phase B at ss, 1.7 V, 85 C and the least
       margin in phase B at ff, 1.7 V, 85 C. At ff, 1.9 V, -40 C the hold state's operating point converged only
       by ngspice's transient fallback, which the sign-off notes; phase A, whose own loop sets nout, gives the
       same crossover within 0.1% there. The noise estimate at ff_hot is 50.4 nV/rtHz against 48.9 before,
       because the main path's 1/f grows with the smaller pair (29.2 against 26.4 nV/rtHz), and the sampled
-      terms stay at 41.1 nV/rtHz (noise, core extracted). In a trial on the netlists, enlarging one group of
+      terms stay at 41.1 nV/rtHz (noise, core extracted). In copies of the noise bench (core extracted), enlarging one group of
       devices at a time fourfold in area split the main path's noise power at ff_hot (before the change) into
       about a fifth each for the pair's, the folding sources' and the mirror's 1/f and the rest for the white
       terms. make blocks met all 118 rows, with alpha_m 5.46 at ss_cold, gm,null 45.65 uS at ss_cold, alpha_n
@@ -590,7 +592,7 @@ fingers in the same order, the second row mirrored, with two end dummies each), 
 M6 M4 M17 M18 M5 M7 under the vdd strap. The end dummies have gate, drain and source on the net of the
 outer source, so LVS drops them.
 
-The cell is 573.5 x 353.7 um (202,800 um2), and Magic finds 11.0 pF of wiring, mostly the 80 fF of
+The cell is 573.5 x 353.7 um (202,800 um2), and Magic finds 11.0 pF of wiring (make extracted), mostly the 80 fF of
 metal4 to metal3 beside each capacitor unit. The step of V(cm) - V(cmr) when p2 falls, with nout tied to
 vhold so that only the drawing can split the two holds (core_injection), is -0.023 to -0.032 uV over the
 three corners on the extracted core (signoff run signoff/az_core.toml after the clock lines were moved away
